@@ -1,0 +1,87 @@
+* readout_ota loop gain by Tian's probe, amplify and reset phases of the channel
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include ../design/readout_ota.spice
+.param vdd=1.2
+.param vref=0.3 vdc=0.1 ibias=10u
+
+* supplies and references
+vsup vdd 0 {vdd}
+vvref vref 0 {vref}
+vvdc vdc 0 {vdc}
+ib vdd ibias {ibias}
+
+* phase selects: 1 closes the switch
+vselrst selrst 0 0
+vselclamp selclamp 0 0
+vselsample selsample 0 1
+brst rstg 0 v = v(vdd) * v(selrst)
+bclamp clampg 0 v = v(vdd) * v(selclamp)
+bsample sampleg 0 v = v(vdd) * v(selsample)
+
+* OTA, with the probe between the summing node and its inverting input
+xota inn vref out ibias vdd 0 readout_ota
+vprobe sum inn dc 0 ac 1
+iprobe 0 sum dc 0 ac 0
+
+* channel feedback network with kit devices
+xcsrc sum 0 cap_cmim w=36.51u l=36.51u
+xcf sum out cap_cmim w=18.26u l=18.26u
+xrst out rstg sum 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xcc x out cap_cmim w=25.82u l=25.82u
+xclamp x clampg vdc 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xsample x sampleg hold 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xch hold 0 cap_cmim w=18.26u l=18.26u
+
+* DC path for the amplify phase; vofs sets the output level
+vofs out fb dc 0
+rdc fb sum 1G
+
+.control
+set noaskquit
+let figures = 0
+
+* amplify phase at the bottom and top of the output range, then reset phase
+foreach phase 1 2 3
+  if $phase = 2
+    alter vofs dc=0.5
+  end
+  if $phase = 3
+    alter vofs dc=0
+    alter vselrst dc=1
+    alter vselclamp dc=1
+  end
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 40 10m 10G
+  set voltage_run = $curplot
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 40 10m 10G
+  let vx1 = {$voltage_run}.v(sum)
+  let ip1 = {$voltage_run}.i(vprobe)
+  let vx2 = v(sum)
+  let ip2 = i(vprobe)
+  let loop = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let gain_db = loop_db[0]
+  meas ac crossing when loop_db=0 fall=1
+  meas ac phase_deg find loop_deg at=crossing
+  let pm = 180 + phase_deg
+  let ugf = crossing/1e6
+  echo "phase $phase"
+  echo "pm_deg = $&pm"
+  if $phase < 3
+    echo "ota_gain_db = $&gain_db"
+  end
+  if $phase = 1
+    echo "ugf_mhz = $&ugf"
+  end
+  if $phase = 3
+    echo "reset_ugf_mhz = $&ugf"
+  end
+end
+.endc
+.end

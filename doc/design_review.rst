@@ -1,0 +1,79 @@
+Design review
+=============
+
+The findings R1 to R13 come from the review of the plan that was made before any design work. Each row names the failing case, how serious it is, what the design does about it, and the test or run that covers it now. "Not yet covered" means that the part it concerns is not built yet; the item then stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The Miller capacitor cut to a quarter keeps 68 to 77 degrees in the amplify phase, so a bench that looks only at that phase passes it. The reset phase (beta near 1 through the reset switch, Cc on the output) is the tight loop.
+     - serious
+     - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. The OTA is compensated for the reset phase (67.1 degrees at ss_hot on the schematic). With the capacitor at a quarter the same bench reads 24 degrees in the reset phase and 73 to 76 degrees in the amplify phase (``doc/sizing.md``).
+     - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; the planted fault miller_quarter is not yet built
+   * - R2
+     - The loop runs through Cf inside the extracted readout, so a plain deck cannot cut it for Tian's probe.
+     - serious
+     - For the OTA cell alone the feedback network is in the deck and the probe sits at the OTA's inverting-input pin, so a plain deck serves. On the readout the loop bench becomes a habsize command that moves the gates of that net to a probe node.
+     - ``tests/loop.test`` (probe against an ideal OTA); readout command bench not yet covered
+   * - R3
+     - X swings to 0.93 V with vdc at 0.6 V, where single NMOS switches reach 60 kohm to 1 Mohm and a transmission gate has a dead band.
+     - serious
+     - vdc is limited to 0.05 V to 0.15 V; gain, settling and level run at both ends.
+     - not yet covered (channel and benches)
+   * - R4
+     - The gain budget counted only the finite loop gain; switches, the bottom plate of Cc and a low OTA gain add up to -2 %.
+     - serious
+     - Cc's bottom plate on the OTA output, Ch's on vss, 5 fF shunt budget on X and the output, 66 dB of OTA gain at ss_hot. The first-cut OTA reaches only 52.3 dB at ss_hot (``doc/sizing.md``), which is open for the sizing issue.
+     - loop bench prints ``ota_gain_db`` at both output levels; gain bench and extraction figures not yet covered
+   * - R5
+     - The output held its CDS value for only 100 ns a cycle.
+     - serious
+     - sample asserted at tick 6 under the clamp and released at tick 28; the output is valid until tick 6 of the next cycle.
+     - not yet covered (sequencer)
+   * - R6
+     - A combined trnoise transient needs about 33,000 cycles to resolve the 1/f suppression.
+     - serious
+     - White and 1/f sources run separately, the 1/f one scaled up, about 200 cycles each at tt.
+     - not yet covered (cds_noise test)
+   * - R7
+     - A removed clamp dummy (about 0.5 mV) and an early clamp (common to both channels) cannot reach the 5 mV mismatch row.
+     - serious
+     - Our own switch-dummy check and the sequencer's phase-order test catch them; the shifts are measured and written here.
+     - not yet covered
+   * - R8
+     - Adding the sample switch's kT/C to a .noise result that already holds it counts it twice.
+     - minor
+     - Only the clamp's kT/C is added; .noise runs to at least 100 GHz.
+     - not yet covered (noise bench)
+   * - R9
+     - An AC run at the output misses the CDS transfer, and a 1 MHz tone aliases to DC.
+     - minor
+     - The psrr bench applies the CDS transfer to the tracking-phase rejection.
+     - not yet covered (psrr bench)
+   * - R10
+     - ngspice drops ``option temp`` at the ``reset`` that ``alterparam`` needs, with no message.
+     - minor
+     - charac runs one process for each corner and temperature with ``.temp``. The loop bench sets no temperature itself; signoff writes ``.temp`` for each corner, and the bench uses ``alter`` on sources only, with no ``reset``.
+     - charac test not yet covered
+   * - R11
+     - Table V's rounded rows sum to 71.5 uV, not the memo's 71 uV, and the op-amp terms recompute to 28.6, 36.0 and 21.3 uV.
+     - minor
+     - The regression follows the memo's route and prints the recomputed terms without asserting them.
+     - not yet covered (budget regression)
+   * - R12
+     - The closed-loop time constant was 12.6 ns, not 20 ns; a 40/1 um stage-2 load has 0.255 V of saturation voltage at ss_hot; an L = 0.5 um pair has its 1/f corner near 690 kHz.
+     - minor
+     - The stage-2 load is drawn at 0.4 uA/um and saturates at 0.147 V at ss_hot with the output at 0.8 V. The pair keeps L = 0.5 um for now, so the 1/f stretch row is expected to miss.
+     - ``tests/ota.test`` (load headroom at ss_hot, with a denser case just past 0.15 V); noise bench not yet covered
+   * - R13
+     - cds_noise dominates CI time.
+     - minor
+     - tt only, 2 ns noise step, fixed cycle count.
+     - not yet covered (CI time report)

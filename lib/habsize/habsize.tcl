@@ -1,0 +1,31 @@
+# habsize: common helpers
+package require Tcl 8.6
+
+namespace eval habsize {
+    variable kits {ihp-sg13g2}
+}
+
+proc habsize::fail {message} {
+    return -code error -errorcode HABSIZE $message
+}
+
+proc habsize::check_kit {kit} {
+    variable kits
+    if {$kit ni $kits} {
+        fail "unknown kit '$kit': habsize knows [join $kits {, }] only"
+    }
+    return $kit
+}
+
+# Write through a temporary name so a failed run leaves the old file whole
+proc habsize::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+    file rename -force $temporary $path
+}

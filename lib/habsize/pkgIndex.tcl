@@ -1,0 +1,6 @@
+package ifneeded habsize 0.1 [list apply {{dir} {
+    foreach file {habsize.tcl sizes.tcl netlist.tcl spice.tcl} {
+        source [file join $dir $file]
+    }
+    package provide habsize 0.1
+}} $dir]

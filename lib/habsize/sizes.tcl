@@ -1,0 +1,119 @@
+# Sizes file: read and check
+package require json
+
+namespace eval habsize::sizes {
+    variable roles {pair pair_dummy load1 tail stage2 load2 bias_p bias_n}
+    variable passives {cm rz}
+    variable models {
+        sg13_lv_nmos mos sg13_lv_pmos mos cap_cmim cmim rppd rppd
+    }
+}
+
+# Lengths are in um; the kit's PCells draw on a 10 nm grid
+proc habsize::sizes::on_grid {value} {
+    expr {abs($value * 100.0 - round($value * 100.0)) < 1e-6}
+}
+
+proc habsize::sizes::read {path} {
+    if {![file readable $path]} {
+        habsize::fail "sizes file $path: not found"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    if {[catch {json::json2dict $text} sizes]} {
+        habsize::fail "sizes file $path: not valid JSON ($sizes)"
+    }
+    if {[catch {dict size $sizes}]} {
+        habsize::fail "sizes file $path: not a JSON object"
+    }
+    check $path $sizes
+    return $sizes
+}
+
+proc habsize::sizes::need {path entry key} {
+    upvar 1 $entry values
+    if {![dict exists $values $key]} {
+        habsize::fail "sizes file $path: '$key' missing"
+    }
+    return [dict get $values $key]
+}
+
+proc habsize::sizes::number {path name key value {minimum 0}} {
+    if {![string is double -strict $value]} {
+        habsize::fail "sizes file $path: $name $key '$value' is not a number"
+    }
+    if {$value < $minimum} {
+        habsize::fail "sizes file $path: $name $key $value is below the kit's $minimum"
+    }
+}
+
+proc habsize::sizes::check {path sizes} {
+    variable roles
+    variable passives
+    variable models
+
+    habsize::check_kit [need $path sizes kit]
+    set devices [need $path sizes devices]
+    set parts [need $path sizes passives]
+
+    foreach role $roles {
+        if {![dict exists $devices $role]} {
+            habsize::fail "sizes file $path: device '$role' missing"
+        }
+        set device [dict get $devices $role]
+        foreach key {model w l ng units} {
+            if {![dict exists $device $key]} {
+                habsize::fail "sizes file $path: $role has no '$key'"
+            }
+        }
+        dict with device {}
+        if {![dict exists $models $model] || [dict get $models $model] ne "mos"} {
+            habsize::fail "sizes file $path: $role model '$model' is not an lv MOS of the kit"
+        }
+        number $path $role l $l 0.13
+        number $path $role w $w 0.15
+        foreach key {ng units} {
+            set value [set $key]
+            if {![string is integer -strict $value] || $value < 1} {
+                habsize::fail "sizes file $path: $role $key '$value' is not a whole number of at least 1"
+            }
+        }
+        if {$w / $ng > 10.0} {
+            habsize::fail "sizes file $path: $role finger width [expr {$w / $ng}] is above the PCell's 10 um"
+        }
+        set finger [expr {$w / $ng}]
+        if {$finger < 0.15} {
+            habsize::fail "sizes file $path: $role finger width $finger is below 0.15 um"
+        }
+        foreach {key value} [list l $l w $w "finger width" $finger] {
+            if {![on_grid $value]} {
+                habsize::fail "sizes file $path: $role $key $value is off the 10 nm grid"
+            }
+        }
+    }
+
+    foreach part $passives {
+        if {![dict exists $parts $part]} {
+            habsize::fail "sizes file $path: passive '$part' missing"
+        }
+        set values [dict get $parts $part]
+        foreach key {model w l} {
+            if {![dict exists $values $key]} {
+                habsize::fail "sizes file $path: $part has no '$key'"
+            }
+        }
+        dict with values {}
+        set minimum [expr {$model eq "cap_cmim" ? 1.14 : 0.5}]
+        if {![dict exists $models $model] || [dict get $models $model] eq "mos"} {
+            habsize::fail "sizes file $path: $part model '$model' is not a kit passive"
+        }
+        number $path $part w $w $minimum
+        number $path $part l $l $minimum
+        foreach key {w l} {
+            if {![on_grid [set $key]]} {
+                habsize::fail "sizes file $path: $part $key [set $key] is off the 10 nm grid"
+            }
+        }
+    }
+}
