@@ -77,3 +77,29 @@ The findings R1 to R13 come from the review of the plan that was made before any
      - minor
      - tt only, 2 ns noise step, fixed cycle count.
      - not yet covered (CI time report)
+
+Second review
+-------------
+
+Three more cases came from a second reading of the plan and the specification, with no simulation behind them. Each held for the plan as written. None of them can be simulated on our design yet, because the channel and its benches are not built, so each stands as a rule for the part that will carry it and in the reason of the matching row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - #
+     - Failing case
+     - Rule for the part
+     - Status
+   * - S1
+     - The output is the bare hold capacitor and no load is stated. With Cc = 1 pF and Ch = 0.5 pF, 20 fF of wiring and gate at out1 lowers the gain by 20/1520 = 1.3 % while the sample switch is closed, on top of the budgeted 0.8 %.
+     - The port table of the readout states the load on out1 and out2 with its tolerance. The nominal load counts as part of Ch, and the gain and settle benches run at both ends of the load range.
+     - not built yet (gain and settle benches); on the charge_gain_error row
+   * - S2
+     - The bench meters its charge through its own cap_cmim, so at the low capacitor corner it delivers 225 fC instead of 250 fC. X then stops near 0.48 V where a real full-scale charge would take it to 0.52 V, above the 0.5 V the NMOS switches need, and a settling failure there stays hidden.
+     - The gain bench keeps the metered charge, because only the ratio counts there. The settle bench scales its metering step so that 250 fC arrives at every capacitor corner, and runs small capacitors with slow devices at -40 C and 1.08 V.
+     - not built yet (settle bench); on the settling_time row
+   * - S3
+     - The output must stay valid until tick 6 of the next cycle, but gain and level are read just after the sample release at tick 28. At tick 0 the reset moves X by up to 0.33 V, and 2 fF between X and the output shifts the held value by about 1.3 mV, 0.4 % of full scale. Hold leakage is missed in the same way.
+     - The gain and level benches read at two instants, just after tick 28 and just before tick 6 of the next cycle, and both values are printed and judged.
+     - not built yet (gain and level benches); on the charge_gain_error and dc_level_mismatch rows

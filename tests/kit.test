@@ -1,0 +1,24 @@
+# Every place that takes a kit name refuses one that is not on this machine
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set work [file join $root build test kit]
+file mkdir $work
+
+proc make_status {args} {
+    global root
+    set status 0
+    if {[catch {exec make -C $root -B {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status $output
+}
+
+test make-netlist-nokit {make with KIT=nokit stops at the netlist with the kit named} -body {
+    lassign [make_status KIT=nokit netlists] status output
+    list [expr {$status != 0}] [regexp {habsize: unknown kit 'nokit'} $output]
+} -result {1 1}
+
+test spice-nokit {the ngspice runner refuses an unknown kit} -body {
+    habsize::spice::kit_init nokit
+} -returnCodes error -result {unknown kit 'nokit': habsize knows ihp-sg13g2 only}
+
+cleanupTests

@@ -4,7 +4,7 @@
 
 The OTA is a two-stage Miller amplifier. A PMOS pair (MP1 on the inverting input, MP2 on vref) works into an NMOS mirror (MN3, MN4), and an NMOS common source (MN5) with a PMOS current-source load (MP6) drives the output. The Miller capacitor sits between the output and a resistor (rppd) to the first-stage output, which moves the right-half-plane zero into the left half plane. One bias branch takes the 10 uA at ibias into an NMOS diode, mirrors it into a PMOS diode, and the PMOS gate line feeds the tail and the stage-2 load.
 
-The first sizes were entered by hand from the gm/ID sweep `design/sweeps/gmid.sp` (both devices, L of 0.13, 0.5, 1 and 2 um, tt, VDS 0.6 V) and then adjusted with the loop bench. Large devices are split into equal units that the layout places side by side, so no instance carries m=.
+The first sizes were read off the gm/ID sweep `design/sweeps/gmid.sp` (both devices, L of 0.13, 0.5, 1 and 2 um, tt, VDS 0.6 V) and then adjusted with the loop bench. Large devices are split into equal units that the layout places side by side, so no instance carries m=.
 
 | Device | Sizes (each unit) | Units | Current | Choice |
 |---|---|---|---|---|
