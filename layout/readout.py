@@ -164,8 +164,11 @@ def read_transistor(path, role, entry, model, limits):
     if not 1 <= fingers <= limits["mos_max_ng"]:
         raise BadInput(f"{path}: {where} ng = {fingers} is outside 1 to {limits['mos_max_ng']}")
     check_length(path, where, "l", length, limits["mos_min_l"], limits["mos_max_l"])
-    check_length(path, where, "w", width, limits["mos_min_w"], limits["mos_max_w"])
     finger = width / fingers
+    # The kit's maxW bounds one finger; the PCell draws w = 40u with ng = 4.
+    if finger > limits["mos_max_w"] + 1e-9:
+        raise BadInput(f"{path}: {where} finger width w/ng = {finger:.4g} um is above the PCell's maximum of {limits['mos_max_w']:g} um")
+    check_length(path, where, "w", width, limits["mos_min_w"], limits["mos_max_w"] * fingers)
     if finger < limits["mos_min_w"] - 1e-9:
         raise BadInput(f"{path}: {where} finger width w/ng = {finger:.4g} um is below the kit's minimum of {limits['mos_min_w']:g} um")
     # The PCell leaves such a finger without contacts and KLayout draws it anyway.

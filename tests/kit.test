@@ -17,6 +17,11 @@ test make-netlist-nokit {make with KIT=nokit stops at the netlist with the kit n
     list [expr {$status != 0}] [regexp {habsize: unknown kit 'nokit'} $output]
 } -result {1 1}
 
+test make-layout-nokit {make with KIT=nokit stops at the layout with the kit named} -body {
+    lassign [make_status KIT=nokit gds] status output
+    list [expr {$status != 0}] [regexp {readout.py: unknown kit 'nokit'} $output]
+} -result {1 1}
+
 test spice-nokit {the ngspice runner refuses an unknown kit} -body {
     habsize::spice::kit_init nokit
 } -returnCodes error -result {unknown kit 'nokit': habsize knows ihp-sg13g2 only}
