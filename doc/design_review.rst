@@ -15,7 +15,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R1
      - The Miller capacitor cut to a quarter keeps 68 to 77 degrees in the amplify phase, so a bench that looks only at that phase passes it. The reset phase (beta near 1 through the reset switch, Cc on the output) is the tight loop.
      - serious
-     - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. The OTA is compensated for the reset phase (67.1 degrees at ss_hot on the schematic). With the capacitor at a quarter the same bench reads 24 degrees in the reset phase and 73 to 76 degrees in the amplify phase (``doc/sizing.md``).
+     - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. The OTA is compensated for the reset phase (67.1 degrees at ss_hot on the schematic, 64.8 degrees on the extracted layout). With the capacitor at a quarter the same bench reads 24 degrees in the reset phase and 73 to 76 degrees in the amplify phase (``doc/sizing.md``).
      - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; the planted fault miller_quarter is not yet built
    * - R2
      - The loop runs through Cf inside the extracted readout, so a plain deck cannot cut it for Tian's probe.

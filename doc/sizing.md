@@ -22,7 +22,7 @@ The supply current of the OTA is 184 uA at ss_hot with the output at 0.8 V and 2
 
 ## Figures of the first cut
 
-Loop bench `bench/loop.sp` on the schematic netlist, run with ngspice 45 at the three corners of the specification (the same run that `signoff sim signoff/readout.toml loop --schematic` makes). Margins are in degrees, crossovers in MHz.
+Loop bench `bench/loop.sp` on the schematic netlist, run on its own with ngspice 45 at the model sections, temperatures and supplies of the three corners of the specification (`signoff sim signoff/readout.toml loop --schematic --corner ss_hot` gave the same 67.1 degrees). Margins are in degrees, crossovers in MHz.
 
 | Corner | pm amplify, out 0.3 V | pm amplify, out 0.8 V | pm reset | ugf amplify | ugf reset | DC gain, out 0.3 / 0.8 V |
 |---|---|---|---|---|---|---|
@@ -31,6 +31,16 @@ Loop bench `bench/loop.sp` on the schematic netlist, run with ngspice 45 at the 
 | ff_cold | 92.6 | 92.1 | 71.0 | 13.8 | 68.3 | 53.0 / 55.5 dB |
 
 The reset phase sets the compensation, as the review expected. There the output drives Cc and, through the reset switch, the 2 pF source, about 3 pF in all. We reached 65 degrees at ss_hot by raising the Miller capacitor from 0.5 pF to 0.7 pF and the nulling resistor to about 4 kohm, with 120 uA in the second stage. A larger resistor helped at ss_hot but cost margin at tt and ff_cold, where the third pole moves in. The amplify crossover fell to 7.7 MHz at ss_hot against the plan's 12.6 MHz at tt, which leaves about 20 ns of closed-loop time constant at ss_hot. The settling bench of the channel will tell whether that is enough.
+
+After layout, `signoff run signoff/readout.toml` simulates the same bench on the netlist that Magic extracts from `build/gds/readout_ota.gds` (243 fF of wiring capacitance, 51.84 x 94.00 um). The run of 2026-12-23 gave:
+
+| Corner | pm amplify, out 0.3 V | pm amplify, out 0.8 V | pm reset | ugf amplify | ugf reset | DC gain, out 0.3 / 0.8 V |
+|---|---|---|---|---|---|---|
+| tt | 90.9 | 90.5 | 68.0 | 9.9 | 43.8 | 53.0 / 55.0 dB |
+| ss_hot | 90.6 | 90.3 | 64.8 | 7.5 | 30.9 | 52.3 / 53.4 dB |
+| ff_cold | 91.4 | 91.1 | 68.5 | 13.5 | 64.8 | 53.2 / 55.7 dB |
+
+The wiring costs about 2 degrees of reset margin, so ss_hot ends 0.2 degree under the 65 degree target of the plan and 9.8 degrees over the 55 degree limit.
 
 With the Miller capacitor cut to a quarter (10.8 x 10.8 um), the same bench gives 24 degrees in the reset phase at every corner and 73 to 76 degrees in the amplify phase, so only the reset phase sees that fault.
 
