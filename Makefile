@@ -28,7 +28,7 @@ build/gds/%.gds: layout/readout.py $(SIZES)
 		-rd kit=$(KIT) -rd sizes=$(SIZES) -rd cell=$* -rd out=$@
 
 signoff: build
-	$(SIGNOFF) run signoff/readout.toml
+	$(SIGNOFF) run signoff/readout.toml -v
 
 # unit tests, then the whole sign-off; the runner prints the closing count
 test: build

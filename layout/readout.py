@@ -149,14 +149,17 @@ def check_length(path, where, key, value, low, high):
         raise BadInput(f"{path}: {where} {key} = {value:g} um is not on the 10 nm grid")
 
 
-def read_transistor(path, role, entry, model, limits):
-    where = f"device {role}"
+def model_and_size(path, where, entry, model):
     if not isinstance(entry, dict):
         raise BadInput(f"{path}: {where} is not an object")
     if entry.get("model") != model:
         raise BadInput(f"{path}: {where} model is {entry.get('model')!r}, and only {model} is drawn for it")
-    width = number(path, where, entry, "w")
-    length = number(path, where, entry, "l")
+    return number(path, where, entry, "w"), number(path, where, entry, "l")
+
+
+def read_transistor(path, role, entry, model, limits):
+    where = f"device {role}"
+    width, length = model_and_size(path, where, entry, model)
     fingers = count(path, where, entry, "ng")
     units = count(path, where, entry, "units")
     if units < 1:
@@ -179,12 +182,7 @@ def read_transistor(path, role, entry, model, limits):
 
 def read_passive(path, name, entry, model, limits):
     where = f"passive {name}"
-    if not isinstance(entry, dict):
-        raise BadInput(f"{path}: {where} is not an object")
-    if entry.get("model") != model:
-        raise BadInput(f"{path}: {where} model is {entry.get('model')!r}, and only {model} is drawn for it")
-    width = number(path, where, entry, "w")
-    length = number(path, where, entry, "l")
+    width, length = model_and_size(path, where, entry, model)
     if model == "cap_cmim":
         for key, value in (("w", width), ("l", length)):
             check_length(path, where, key, value, limits["cmim_min"], limits["cmim_max"])

@@ -31,8 +31,8 @@ if {[regexp {Test files exiting with errors:} $text]} {
 # signoff counts as one test: OPEN (all misses pending) or PASS exits 0
 if {$with_signoff} {
     cd $root
-    puts "signoff run signoff/readout.toml"
-    set status [catch {exec -ignorestderr signoff run signoff/readout.toml >@ stdout 2>@ stderr} result]
+    puts "signoff run signoff/readout.toml -v"
+    set status [catch {exec -ignorestderr signoff run signoff/readout.toml -v >@ stdout 2>@ stderr} result]
     if {$status} {
         puts "signoff: $result"
         incr failed
