@@ -168,7 +168,7 @@ def read_transistor(path, role, entry, model, limits):
         raise BadInput(f"{path}: {where} ng = {fingers} is outside 1 to {limits['mos_max_ng']}")
     check_length(path, where, "l", length, limits["mos_min_l"], limits["mos_max_l"])
     finger = width / fingers
-    # The kit's maxW bounds one finger; the PCell draws w = 40u with ng = 4.
+    # The kit's maxW bounds one finger: 25u at ng = 5 draws clean in the kit's DRC.
     if finger > limits["mos_max_w"] + 1e-9:
         raise BadInput(f"{path}: {where} finger width w/ng = {finger:.4g} um is above the PCell's maximum of {limits['mos_max_w']:g} um")
     check_length(path, where, "w", width, limits["mos_min_w"], limits["mos_max_w"] * fingers)
