@@ -4,7 +4,6 @@ KIT ?= ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 TCLSH ?= tclsh
-SIGNOFF ?= signoff
 
 CELLS = readout_ota
 SIZES = design/readout_ota.sizes.json
@@ -28,7 +27,7 @@ build/gds/%.gds: layout/readout.py $(SIZES)
 		-rd kit=$(KIT) -rd sizes=$(SIZES) -rd cell=$* -rd out=$@
 
 signoff: build
-	$(SIGNOFF) run signoff/readout.toml -v
+	signoff run signoff/readout.toml -v
 
 # unit tests, then the whole sign-off; the runner prints the closing count
 test: build
