@@ -1,7 +1,5 @@
 # Every place that takes a kit name refuses one that is not on this machine
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-set work [file join $root build test kit]
-file mkdir $work
 
 proc make_status {args} {
     global root
