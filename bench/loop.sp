@@ -1,4 +1,4 @@
-* readout_ota loop gain by Tian's probe, amplify and reset phases of the channel
+* readout_ota loop gain by Tian's probe, amplify phase at four output levels and reset phase
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -34,23 +34,38 @@ xclamp x clampg vdc 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xsample x sampleg hold 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xch hold 0 cap_cmim w=18.26u l=18.26u
 
-* DC path for the amplify phase; vofs sets the output level
+* DC path for the amplify phase; vofs sets the output level above vref.
+* 10 Mohm keeps the gate leakage of the large pair from pulling the level off.
 vofs out fb dc 0
-rdc fb sum 1G
+rdc fb sum 10Meg
 
 .control
 set noaskquit
-let figures = 0
 
-* amplify phase at the bottom and top of the output range, then reset phase
-foreach phase 1 2 3
+* amplify phase at 0.3, 0.425, 0.675 and 0.8 V out (vref 0.3 V), then reset phase
+foreach phase 1 2 3 4 5
+  if $phase = 1
+    alter vofs dc=0
+  end
   if $phase = 2
-    alter vofs dc=0.5
+    alter vofs dc=0.125
   end
   if $phase = 3
+    alter vofs dc=0.375
+  end
+  if $phase = 4
+    alter vofs dc=0.5
+  end
+  if $phase = 5
     alter vofs dc=0
     alter vselrst dc=1
     alter vselclamp dc=1
+  end
+  op
+  let level = v(out)
+  echo "phase $phase"
+  if $phase < 5
+    echo "out_v = $&level"
   end
   alter vprobe acmag=1
   alter iprobe acmag=0
@@ -71,15 +86,22 @@ foreach phase 1 2 3
   meas ac phase_deg find loop_deg at=crossing
   let pm = 180 + phase_deg
   let ugf = crossing/1e6
-  echo "phase $phase"
   echo "pm_deg = $&pm"
-  if $phase < 3
-    echo "ota_gain_db = $&gain_db"
-  end
-  if $phase = 1
+  if $phase < 5
     echo "ugf_mhz = $&ugf"
-  end
-  if $phase = 3
+    if $phase = 1
+      echo "ota_gain_end_db = $&gain_db"
+    end
+    if $phase = 2
+      echo "ota_gain_db = $&gain_db"
+    end
+    if $phase = 3
+      echo "ota_gain_db = $&gain_db"
+    end
+    if $phase = 4
+      echo "ota_gain_end_db = $&gain_db"
+    end
+  else
     echo "reset_ugf_mhz = $&ugf"
   end
 end

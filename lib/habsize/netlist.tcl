@@ -3,18 +3,29 @@
 namespace eval habsize::netlist {
     # role, instance name, drain gate source bulk
     variable ota_devices {
-        bias_n MNB1 {ibias ibias vss vss}
-        bias_n MNB2 {pbias ibias vss vss}
-        bias_p MPB  {pbias pbias vdd vdd}
-        tail   MPT  {tail pbias vdd vdd}
-        pair   MP1  {d1 inn tail vdd}
-        pair   MP2  {v1 inp tail vdd}
-        load1  MN3  {d1 d1 vss vss}
-        load1  MN4  {v1 d1 vss vss}
-        stage2 MN5  {out v1 vss vss}
-        load2  MP6  {out pbias vdd vdd}
+        bias_n  MNB1 {ibias ibias vss vss}
+        bias_n  MNB2 {pbias ibias vss vss}
+        bias_n  MNB3 {vcp ibias vss vss}
+        bias_p  MPB1 {pbias pbias vdd vdd}
+        bias_p  MPB2 {vcn pbias vdd vdd}
+        bias_cn MNBC {vcn vcn vss vss}
+        bias_cp MPBC {vcp vcp vdd vdd}
+        tail    MPT  {tail pbias vdd vdd}
+        pair    MP1  {f1 inn tail vdd}
+        pair    MP2  {f2 inp tail vdd}
+        sink    MNS1 {f1 ibias vss vss}
+        sink    MNS2 {f2 ibias vss vss}
+        casc_n  MNC1 {d1 vcn f1 vss}
+        casc_n  MNC2 {v1 vcn f2 vss}
+        mirror  MPM1 {m1 d1 vdd vdd}
+        mirror  MPM2 {m2 d1 vdd vdd}
+        casc_p  MPC1 {d1 vcp m1 vdd}
+        casc_p  MPC2 {v1 vcp m2 vdd}
+        stage2  MN5  {out v1 vss vss}
+        load2   MP6  {out pbias vdd vdd}
     }
 }
+
 
 proc habsize::netlist::um {value} {
     return "[format %.10g $value]u"
@@ -46,7 +57,7 @@ proc habsize::netlist::ota {sizes source} {
     set devices [dict get $sizes devices]
     set passives [dict get $sizes passives]
 
-    set lines [list "* readout_ota: two-stage Miller OTA" \
+    set lines [list "* readout_ota: two-stage Miller OTA, folded-cascode first stage" \
         "* written by habsize netlist from $source; edit the sizes, not this file" \
         ".subckt readout_ota inn inp out ibias vdd vss"]
 

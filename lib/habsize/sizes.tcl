@@ -2,7 +2,10 @@
 package require json
 
 namespace eval habsize::sizes {
-    variable roles {pair pair_dummy load1 tail stage2 load2 bias_p bias_n}
+    variable roles {
+        pair pair_dummy tail sink casc_n mirror casc_p stage2 load2
+        bias_n bias_p bias_cn bias_cp
+    }
     variable passives {cm rz}
     variable models {
         sg13_lv_nmos mos sg13_lv_pmos mos cap_cmim cmim rppd rppd
