@@ -1,13 +1,13 @@
 * readout_ota: two-stage Miller OTA, folded-cascode first stage
 * written by habsize netlist from design/readout_ota.sizes.json; edit the sizes, not this file
 .subckt readout_ota inn inp out ibias vdd vss
-XMNB1a ibias ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMNB2a pbias ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMNB3a vcp ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMPB1a pbias pbias vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=5
-XMPB2a vcn pbias vdd vdd sg13_lv_pmos w=37.5u l=0.5u ng=5
-XMNBCa vcn vcn vss vss sg13_lv_nmos w=2u l=2u ng=1
-XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+XMNB1a ibias ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMNB2a pbias ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMNB3a vcp ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMPB1a pbias pbias vdd vdd sg13_lv_pmos w=45u l=0.5u ng=5
+XMPB2a vcn pbias vdd vdd sg13_lv_pmos w=45u l=0.5u ng=5
+XMNBCa vcn vcn vss vss sg13_lv_nmos w=2.8u l=2u ng=1
+XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=1.7u l=1u ng=1
 XMPTa tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPTb tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPTc tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
@@ -21,22 +21,26 @@ XMP2a f2 inp tail vdd sg13_lv_pmos w=10u l=1u ng=2
 XMP2b f2 inp tail vdd sg13_lv_pmos w=10u l=1u ng=2
 XMP2c f2 inp tail vdd sg13_lv_pmos w=10u l=1u ng=2
 XMP2d f2 inp tail vdd sg13_lv_pmos w=10u l=1u ng=2
-XMNS1a f1 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMNS1b f1 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMNS1c f1 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMNS1d f1 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMNS2a f2 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMNS2b f2 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMNS2c f2 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
-XMNS2d f2 ibias vss vss sg13_lv_nmos w=6u l=1u ng=2
+XMNS1a f1 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMNS1b f1 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMNS1c f1 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMNS1d f1 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMNS2a f2 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMNS2b f2 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMNS2c f2 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
+XMNS2d f2 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
 XMNC1a d1 vcn f1 vss sg13_lv_nmos w=10u l=1u ng=2
 XMNC1b d1 vcn f1 vss sg13_lv_nmos w=10u l=1u ng=2
+XMNC1c d1 vcn f1 vss sg13_lv_nmos w=10u l=1u ng=2
+XMNC1d d1 vcn f1 vss sg13_lv_nmos w=10u l=1u ng=2
 XMNC2a v1 vcn f2 vss sg13_lv_nmos w=10u l=1u ng=2
 XMNC2b v1 vcn f2 vss sg13_lv_nmos w=10u l=1u ng=2
-XMPM1a m1 d1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMPM1b m1 d1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMPM2a m2 d1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMPM2b m2 d1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+XMNC2c v1 vcn f2 vss sg13_lv_nmos w=10u l=1u ng=2
+XMNC2d v1 vcn f2 vss sg13_lv_nmos w=10u l=1u ng=2
+XMPM1a m1 d1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XMPM1b m1 d1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XMPM2a m2 d1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
+XMPM2b m2 d1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
 XMPC1a d1 vcp m1 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC1b d1 vcp m1 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC1c d1 vcp m1 vdd sg13_lv_pmos w=10u l=0.5u ng=2
@@ -45,10 +49,10 @@ XMPC2a v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC2b v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC2c v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC2d v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMN5a out v1 vss vss sg13_lv_nmos w=4u l=1u ng=2
-XMN5b out v1 vss vss sg13_lv_nmos w=4u l=1u ng=2
-XMN5c out v1 vss vss sg13_lv_nmos w=4u l=1u ng=2
-XMN5d out v1 vss vss sg13_lv_nmos w=4u l=1u ng=2
+XMN5a out v1 vss vss sg13_lv_nmos w=4.4u l=1u ng=2
+XMN5b out v1 vss vss sg13_lv_nmos w=4.4u l=1u ng=2
+XMN5c out v1 vss vss sg13_lv_nmos w=4.4u l=1u ng=2
+XMN5d out v1 vss vss sg13_lv_nmos w=4.4u l=1u ng=2
 XMP6a out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMP6b out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMP6c out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
@@ -61,8 +65,14 @@ XMP6i out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMP6j out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMP6k out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMP6l out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMP6m out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMP6n out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMP6o out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMP6p out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMP6q out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMP6r out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPDa vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 XMPDb vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1
-XRZ v1 mid vss rppd w=1u l=18u b=0
-XCM mid out cap_cmim w=24u l=24u
+XRZ v1 mid vss rppd w=1u l=19u b=0
+XCM mid out cap_cmim w=25u l=25u
 .ends readout_ota

@@ -1,10 +1,20 @@
-# Loop bench: Tian probe figures against an ideal OTA and a hand value
+# Loop bench: Tian probe figures against an ideal OTA and hand values
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set work [file join $root build test loop]
+set design_netlist [file join $root design readout_ota.spice]
 
 # Nominal bench values: Csrc 2 pF, Cf 0.5 pF; ideal OTA gm 250 uS, Cm 0.7 pF, gain 1000
 set ideal [loop_bench [file join $work ideal] [file join $cases ota_ideal.spice]]
 set beta_ideal [expr {0.5 / (0.5 + 2.0)}]
+
+# One run of the bench on the design netlist at tt, shared by the tests below
+proc design_loop {} {
+    global work design_netlist design_figures
+    if {![info exists design_figures]} {
+        set design_figures [loop_bench [file join $work ota] $design_netlist]
+    }
+    return $design_figures
+}
 
 test ideal-ugf {amplify crossover of an ideal integrator is beta gm / 2 pi Cm} -body {
     set hand [expr {$beta_ideal * 250e-6 / (2 * $pi * 0.7e-12) / 1e6}]
@@ -12,26 +22,58 @@ test ideal-ugf {amplify crossover of an ideal integrator is beta gm / 2 pi Cm} -
     list [within $measured $hand 0.05] $measured $hand
 } -match glob -result {1 *}
 
-test ideal-gain {DC gain of the ideal OTA reads 60 dB at both output levels} -body {
-    set gains [dict get $ideal ota_gain_db]
-    list [llength $gains] [expr {abs([lindex $gains 0] - 60) < 0.1}] [expr {abs([lindex $gains 1] - 60) < 0.1}]
-} -result {2 1 1}
+test ideal-gain {DC gain of the ideal OTA reads 60 dB at all four output levels} -body {
+    lmap gain [concat [dict get $ideal ota_gain_end_db] [dict get $ideal ota_gain_db]] {
+        expr {abs($gain - 60) < 0.1}
+    }
+} -result {1 1 1 1}
 
 test ideal-amplify-margin {a single-pole loop has 90 degrees in the amplify phase} -body {
-    lmap margin [lrange [dict get $ideal pm_deg] 0 1] {expr {abs($margin - 90) < 2}}
-} -result {1 1}
+    lmap margin [lrange [dict get $ideal pm_deg] 0 3] {expr {abs($margin - 90) < 2}}
+} -result {1 1 1 1}
 
 test ideal-reset-margin {the reset switch and Csrc take a little phase at the beta-one crossover} -body {
-    set margin [lindex [dict get $ideal pm_deg] 2]
+    set margin [lindex [dict get $ideal pm_deg] 4]
     set crossover [lindex [dict get $ideal reset_ugf_mhz] 0]
     set hand [expr {250e-6 / (2 * $pi * 0.7e-12) / 1e6}]
     list [expr {$margin > 60 && $margin < 90}] [within $crossover $hand 0.1]
 } -result {1 1}
 
+test ideal-levels {the ideal OTA holds the four output levels} -body {
+    level_misses $loop_levels [dict get $ideal out_v] 0.01
+} -result {}
+
+# Output level check
+test levels-on {levels within 10 mV pass} -body {
+    level_misses {0.3 0.425 0.675 0.8} {0.3099 0.4151 0.675 0.8099} 0.01
+} -result {}
+
+test levels-high {a level 10.1 mV high is a miss} -body {
+    level_misses {0.3 0.425 0.675 0.8} {0.3101 0.425 0.675 0.8} 0.01
+} -result {0.3 0.3101}
+
+test levels-low {a level 10.1 mV low is a miss} -body {
+    level_misses {0.3 0.425 0.675 0.8} {0.3 0.425 0.675 0.7899} 0.01
+} -result {0.8 0.7899}
+
+test levels-missing {three levels printed for four set is an error} -body {
+    level_misses {0.3 0.425 0.675 0.8} {0.3 0.425 0.675} 0.01
+} -returnCodes error -result {3 output levels printed for 4 set}
+
+test levels-garbled {a level that is no number is an error} -body {
+    level_misses {0.3 0.425 0.675 0.8} {0.3 0.425 O.675 0.8} 0.01
+} -returnCodes error -result {out_v: 'O.675' is not a number}
+
+# Design OTA at tt
+test ota-levels {the design OTA holds each output level within 10 mV at tt} -body {
+    set levels [dict get [design_loop] out_v]
+    puts "ota-levels: out_v $levels"
+    level_misses $loop_levels $levels 0.01
+} -result {}
+
 test ota-ugf-hand {amplify crossover of the OTA at tt against beta gm1 / 2 pi Cm} -body {
-    set sizes_file [file join $root design readout_ota.sizes.json]
-    set sizes [habsize::sizes::read $sizes_file]
-    set op [ota_op [file join $work op] [file join $root design readout_ota.spice] $sizes_file tt 0]
+    set sizes [habsize::sizes::read [file join $root design readout_ota.sizes.json]]
+    set op [ota_op [file join $work op] $design_netlist tt 0]
     set gm1 [lindex [dict get $op gm1_s] 0]
     set cin [lindex [dict get $op cin_f] 0]
 
@@ -41,8 +83,17 @@ test ota-ugf-hand {amplify crossover of the OTA at tt against beta gm1 / 2 pi Cm
     set beta [expr {0.5e-12 / (0.5e-12 + 2.0e-12 + $cin)}]
     set hand [expr {$beta * $gm1 / (2 * $pi * $miller) / 1e6}]
 
-    set measured [lindex [dict get [loop_bench [file join $work ota] [file join $root design readout_ota.spice]] ugf_mhz] 0]
+    set measured [lindex [dict get [design_loop] ugf_mhz] 0]
     list [within $measured $hand 0.25] [format %.2f $measured] [format %.2f $hand]
 } -match glob -result {1 *}
+
+# Outside sign-off: ff at 85 C and 1.08 V
+test ota-gain-ff-hot {DC gain on the slope of the output range is 70 dB or more at ff, 85 C, 1.08 V} -body {
+    set figures [loop_bench [file join $work ff_hot] $design_netlist ff_hot]
+    dict for {name values} $figures {
+        puts "ota-gain-ff-hot: $name $values"
+    }
+    lmap gain [dict get $figures ota_gain_db] {expr {$gain >= 70}}
+} -result {1 1}
 
 cleanupTests

@@ -1,28 +1,55 @@
 # OTA operating point: stage-2 load headroom at the top of the output range
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set work [file join $root build test ota]
+set ota_sizes [habsize::sizes::read [file join $root design readout_ota.sizes.json]]
 
-# Saturation voltage of the stage-2 load at ss_hot with the output at 0.8 V
-proc load2_vdsat {name sizes_file} {
+# Greatest saturation voltage over the stage-2 load units at ss_hot, output at 0.8 V
+proc load2_vdsat {name sizes} {
     global work
-    set netlist [file join $work $name ota.spice]
-    file mkdir [file dirname $netlist]
-    exec tclsh [file join $::root bin habsize] netlist ota -sizes $sizes_file -out $netlist
-    set op [ota_op [file join $work $name] $netlist $sizes_file ss_hot 0.5]
-    if {abs([lindex [dict get $op out_v] 0] - 0.8) > 0.01} {
-        error "output did not settle at 0.8 V"
+    set netlist [netlist_of $sizes [file join $work $name ota.spice]]
+    set op [ota_op [file join $work $name] $netlist ss_hot 0.5]
+    if {[llength [level_misses {0.8} [dict get $op out_v] 0.01]]} {
+        error "output settled at [dict get $op out_v] V, not 0.8 V"
     }
-    lindex [dict get $op load2_vdsat_v] 0
+    set greatest 0
+    foreach value [dict get $op load2_vdsat_v] {
+        set greatest [expr {max($greatest, $value)}]
+    }
+    return $greatest
+}
+
+# The design's sizes with the PMOS bias diode narrowed by scale. MP6 shares
+# its gate with the diode, so its current density follows the diode's, while
+# the load's own width and unit count leave its VDSAT where it was.
+proc denser {scale} {
+    global ota_sizes
+    set sizes $ota_sizes
+    set fingers [dict get $sizes devices bias_p ng]
+    set finger [format %.2f [expr {[dict get $sizes devices bias_p w] * $scale / $fingers}]]
+    dict set sizes devices bias_p w [format %.2f [expr {$finger * $fingers}]]
+    return $sizes
 }
 
 test load2-headroom {the design's stage-2 load saturates within 0.15 V at ss_hot} -body {
-    set vdsat [load2_vdsat design [file join $root design readout_ota.sizes.json]]
+    set vdsat [load2_vdsat design $ota_sizes]
     list [expr {$vdsat <= 0.15}] [format %.4f $vdsat]
 } -match glob -result {1 *}
 
+# Narrow the diode in 10 % steps until the load is past 0.15 V, at most 12
+# steps. The first case past lands within one step of the limit and the one
+# before it is the case just under.
 test load2-headroom-dense {a slightly denser load is just past 0.15 V} -body {
-    set vdsat [load2_vdsat dense [file join $cases sizes_load2_dense.json]]
-    list [expr {$vdsat <= 0.15}] [format %.4f $vdsat]
-} -match glob -result {0 0.15*}
+    set under [load2_vdsat design $ota_sizes]
+    set scale 1.0
+    for {set step 1} {$step <= 12} {incr step} {
+        set scale [expr {$scale * 0.9}]
+        set vdsat [load2_vdsat dense$step [denser $scale]]
+        if {$vdsat > 0.15} break
+        set under $vdsat
+    }
+    puts "load2-headroom-dense: bias_p w [dict get [denser $scale] devices bias_p w] um,\
+        VDSAT [format %.4f $vdsat] V, [format %.4f $under] V one step before"
+    list [expr {$vdsat <= 0.15}] [expr {$vdsat < 0.155}] [expr {$under <= 0.15}]
+} -result {0 1 1}
 
 cleanupTests

@@ -120,3 +120,36 @@ proc habsize::sizes::check {path sizes} {
         }
     }
 }
+
+# Sizes dict back to the file's JSON, one device a line
+proc habsize::sizes::text {sizes} {
+    set quote {apply {value {
+        return "\"[string map {\\ \\\\ \" \\\"} $value]\""
+    }}}
+    set lines [list "\{"]
+    foreach key {format kit cell origin} {
+        if {[dict exists $sizes $key]} {
+            lappend lines "  \"$key\": [{*}$quote [dict get $sizes $key]],"
+        }
+    }
+    foreach {section keys} {devices {model w l ng units} passives {model w l}} {
+        lappend lines "  \"$section\": \{"
+        set entries {}
+        dict for {name values} [dict get $sizes $section] {
+            set fields {}
+            foreach key $keys {
+                if {![dict exists $values $key]} continue
+                set value [dict get $values $key]
+                if {$key eq "model"} {
+                    set value [{*}$quote $value]
+                }
+                lappend fields "\"$key\": $value"
+            }
+            lappend entries [format "    %-13s \{%s\}" "[{*}$quote $name]:" [join $fields ", "]]
+        }
+        lappend lines [join $entries ",\n"]
+        lappend lines [expr {$section eq "devices" ? "  \}," : "  \}"}]
+    }
+    lappend lines "\}"
+    return "[join $lines \n]\n"
+}

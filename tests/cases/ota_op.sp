@@ -13,12 +13,11 @@ xota fb vref out ibias vdd 0 readout_ota
 op
 let gm1 = @GM@
 let cin = @CGG@
-let load2_vdsat = @n.xota.xmp6a.nsg13_lv_pmos[vdss]
 let supply = -i(vsup)
+let vout = v(out)
 echo "gm1_s = $&gm1"
 echo "cin_f = $&cin"
-echo "load2_vdsat_v = $&load2_vdsat"
-let vout = v(out)
+@LOAD2@
 echo "out_v = $&vout"
 echo "supply_a = $&supply"
 .endc
