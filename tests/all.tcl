@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set with_signoff [expr {"-nosignoff" ni $argv}]
 set argv [lsearch -all -inline -not -exact $argv -nosignoff]
+set whole_run [expr {![llength $argv]}]
 
 file mkdir [file join $root build test tmp]
 set summary [file join $root build test tcltest.out]
@@ -26,6 +27,38 @@ if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)}
 if {[regexp {Test files exiting with errors:} $text]} {
     puts "tests/all.tcl: a test file ended with an error"
     incr failed
+}
+
+# Listed misses: design figures short of a target, kept as tests that fail
+set misses {}
+set channel [open [file join $here misses] r]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*(#|$)} $line]} continue
+    if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+        puts "tests/misses: unreadable line '$line'"
+        incr failed
+        continue
+    }
+    dict set misses $name $reason
+}
+close $channel
+set failed_names [regexp -all -inline -line {^==== (\S+) FAILED$} $text]
+set failed_names [lmap {whole name} $failed_names {set name}]
+set listed 0
+foreach name $failed_names {
+    if {[dict exists $misses $name]} {
+        puts "listed miss: $name ([dict get $misses $name])"
+        incr listed
+        incr failed -1
+    }
+}
+if {$whole_run} {
+    dict for {name reason} $misses {
+        if {$name ni $failed_names} {
+            puts "tests/misses: $name passes now; drop it from the list"
+            incr failed
+        }
+    }
 }
 
 # signoff counts as one test: OPEN (all misses pending) or PASS exits 0

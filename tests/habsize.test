@@ -78,12 +78,14 @@ test kit-option-nokit {an unknown kit on the command line is an error} -body {
         -out [file join $work ota.spice]
 } -result {1 {habsize: unknown kit 'nokit': habsize knows ihp-sg13g2 only}}
 
+set sink_fingers [dict get [habsize::sizes::read $design_sizes] devices sink ng]
+
 test finger-short {a finger of 0.14 um is refused} -body {
-    netlist_from [variant finger_short {devices sink w} 0.28]
+    netlist_from [variant finger_short {devices sink w} [expr {0.14 * $sink_fingers}]]
 } -match glob -result {1 {*sink finger width 0.14 is below 0.15 um}}
 
 test finger-least {a finger of 0.15 um is drawn} -body {
-    lindex [netlist_from [variant finger_least {devices sink w} 0.3]] 0
+    lindex [netlist_from [variant finger_least {devices sink w} [expr {0.15 * $sink_fingers}]]] 0
 } -result 0
 
 test length-short {a length of 0.12 um is refused} -body {
