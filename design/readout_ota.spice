@@ -49,10 +49,10 @@ XMPC2a v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC2b v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC2c v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC2d v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMN5a out v1 vss vss sg13_lv_nmos w=4.4u l=1u ng=2
-XMN5b out v1 vss vss sg13_lv_nmos w=4.4u l=1u ng=2
-XMN5c out v1 vss vss sg13_lv_nmos w=4.4u l=1u ng=2
-XMN5d out v1 vss vss sg13_lv_nmos w=4.4u l=1u ng=2
+XMN5a out v1 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
+XMN5b out v1 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
+XMN5c out v1 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
+XMN5d out v1 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
 XMP6a out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMP6b out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMP6c out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
