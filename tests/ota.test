@@ -52,4 +52,52 @@ test load2-headroom-dense {a slightly denser load is just past 0.15 V} -body {
     list [expr {$vdsat <= 0.15}] [expr {$vdsat < 0.155}] [expr {$under <= 0.15}]
 } -result {0 1 1}
 
+# Greatest supply current over the printed values, in uA
+proc supply_greatest {values} {
+    if {![llength $values]} {
+        error "no supply current printed"
+    }
+    set greatest {}
+    foreach value $values {
+        number supply_a $value
+        if {$greatest eq "" || $value > $greatest} {
+            set greatest $value
+        }
+    }
+    expr {$greatest * 1e6}
+}
+
+test supply-greatest-last {the greater current decides when it comes last} -body {
+    expr {[supply_greatest {0.00029 0.0003001}] > 300}
+} -result 1
+
+test supply-greatest-first {the greater current decides when it comes first} -body {
+    expr {[supply_greatest {0.0003001 0.00029}] > 300}
+} -result 1
+
+test supply-under {299.9 uA is within 300 uA} -body {
+    expr {[supply_greatest {0.0002999}] > 300}
+} -result 0
+
+test supply-missing {no value is an error} -body {
+    supply_greatest {}
+} -returnCodes error -result {no supply current printed}
+
+test supply-garbled {a value that is no number is an error} -body {
+    supply_greatest {0.00029 3OOe-6}
+} -returnCodes error -match glob -result {supply_a*not a number}
+
+# The budget's 300 uA at ff_cold, bias branches and the 10 uA into ibias included
+test supply-ff-cold {the OTA draws at most 300 uA at ff_cold at both output levels} -body {
+    set netlist [netlist_of $ota_sizes [file join $work supply ota.spice]]
+    set values {}
+    foreach offset {0 0.5} {
+        set op [ota_op [file join $work supply $offset] $netlist ff_cold $offset]
+        lappend values {*}[dict get $op supply_a]
+    }
+    set greatest [supply_greatest $values]
+    puts "supply-ff-cold: [lmap value $values {format %.1f [expr {$value * 1e6}]}] uA"
+    list [expr {$greatest <= 300}] [format %.1f $greatest]
+} -match glob -result {1 *}
+
 cleanupTests

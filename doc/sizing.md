@@ -1,49 +1,101 @@
 # Sizing of readout_ota
 
-## First cut
+## Folded-cascode OTA
 
-The OTA is a two-stage Miller amplifier. A PMOS pair (MP1 on the inverting input, MP2 on vref) works into an NMOS mirror (MN3, MN4), and an NMOS common source (MN5) with a PMOS current-source load (MP6) drives the output. The Miller capacitor sits between the output and a resistor (rppd) to the first-stage output, which moves the right-half-plane zero into the left half plane. One bias branch takes the 10 uA at ibias into an NMOS diode, mirrors it into a PMOS diode, and the PMOS gate line feeds the tail and the stage-2 load.
+The OTA is a two-stage Miller amplifier whose first stage is a folded cascode. The PMOS pair (MP1 on the inverting input, MP2 on vref) runs from a PMOS tail (MPT) and folds its drains into two NMOS sinks (MNS1, MNS2). NMOS cascodes (MNC1, MNC2) carry the difference up to a PMOS low-voltage cascode mirror (MPM1, MPM2 with their cascodes MPC1, MPC2), whose output side is the first-stage output v1. The second stage is an NMOS common source (MN5) with a PMOS current-source load (MP6). The Miller capacitor runs from the output through a rppd nulling resistor to v1.
 
-The first sizes were read off the gm/ID sweep `design/sweeps/gmid.sp` (both devices, L of 0.13, 0.5, 1 and 2 um, tt, VDS 0.6 V) and then adjusted with the loop bench. Large devices are split into equal units that the layout places side by side, so no instance carries m=.
+One bias block takes the 10 uA at `ibias` into the NMOS diode MNB1, whose gate drives the sinks. MNB2 and MNB3 mirror it into the PMOS diode MPB1 (pbias, for the tail and the stage-2 load) and into the PMOS diode MPBC (vcp, the PMOS cascode gate). MPB2 feeds the NMOS diode MNBC, which makes vcn for the NMOS cascodes. The bias comes up from a supply ramp on its own, because every branch hangs from the external current (`tests/startup.test`).
 
-| Device | Sizes (each unit) | Units | Current | Choice |
+Sizes live in `design/readout_ota.sizes.json`. Each unit is a separate instance, so a role with four units is four lines in the netlist.
+
+| Role | Devices | Unit, W/L in um | Fingers | Units a device | Current at tt, out 0.3 V |
+|---|---|---|---|---|---|
+| pair | MP1, MP2 | 10/1 | 2 | 4 | 19 uA a side |
+| pair_dummy | MPD, at each end | 5/1 | 1 | 1 | |
+| tail | MPT | 25/0.5 | 5 | 5 | 38 uA |
+| sink | MNS1, MNS2 | 28/2 | 4 | 4 | 39 uA each |
+| casc_n | MNC1, MNC2 | 10/1 | 2 | 4 | 20 uA each |
+| mirror | MPM1, MPM2 | 3/0.5 | 2 | 2 | 20 uA each |
+| casc_p | MPC1, MPC2 | 10/0.5 | 2 | 4 | 20 uA each |
+| stage2 | MN5 | 4.6/1 | 2 | 4 | 145 uA |
+| load2 | MP6 | 25/0.5 | 5 | 18 | 145 uA |
+| bias_n | MNB1, MNB2, MNB3 | 28/2 | 4 | 1 | 10 to 13 uA |
+| bias_p | MPB1, MPB2 | 45/0.5 | 5 | 1 | 12 uA |
+| bias_cn | MNBC | 2.8/2 | 1 | 1 | 12 uA |
+| bias_cp | MPBC | 1.7/1 | 1 | 1 | 12 uA |
+| Miller capacitor | XCM | cap_cmim 25 x 25 | | | 0.94 pF |
+| Nulling resistor | XRZ | rppd 1 x 19 | | | about 5 kohm |
+
+Currents come from the operating point of the committed netlist (`tests/ota.test` and the headroom deck). The OTA draws 271 uA at tt and 290 uA at ff_cold with the output at 0.3 V, the bias branches and the 10 uA into `ibias` included (`tests/ota.test`, supply-ff-cold).
+
+### How the sizes were chosen
+
+We started from the plan's sizes and moved them with the loop bench and an operating-point sweep at five cases (tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C with 1.08 V). These runs were made on variants of the sizes file outside the repository. The figures below that name a test or `signoff sim` come from the committed files.
+
+- The pair stays at 10/1 um, four units a side, in weak inversion (gm/ID near 15 at tt). Its tail keeps 140 mV of headroom at ss_hot.
+- The sink and cascode stack hangs from the stage-2 gate, so v1 sets its room. Stage 2 was narrowed from 32 um to 18.4 um of gate to raise v1. Its lower edge is MN5 itself at ss_hot with the output at 0.3 V, which must keep 50 mV over its VDSAT. At 4.6 um a unit MN5 keeps 52 mV there.
+- Longer sinks (L = 2 um, with the reference MNB1 alike) raised the DC gain at ss_hot by about 1.3 dB against L = 1 um.
+- A narrower mirror (3/0.5 um against 10/0.5 um) moves the mirror pole up and gave about 2 degrees of reset margin. It also raises the mirror's VSG, and that gives the PMOS cascode stack about 40 mV more room at ff, 85 C. A longer mirror gave still more room but cost 10 to 15 degrees of reset margin.
+- Stage 2 carries 145 uA at tt so that the second pole keeps up with the reset-phase crossover. With 12 load units instead of 18 (about 110 uA) the reset margin was 4 to 6 degrees lower.
+- The Miller capacitor and the nulling resistor set the trade between the reset margin and the amplify crossover. With 24 x 24 um and 17 um of resistor the amplify crossover was 6.25 MHz at ss_hot, but the reset margin fell to 58.8 degrees at ff_cold, too close to the 55 degree row once extraction takes its 2 to 3 degrees. We chose 25 x 25 um and 19 um.
+
+## Figures on the schematic
+
+`signoff sim signoff/readout.toml loop --schematic` on the committed netlist. Margins are in degrees, crossovers in MHz, gains in dB at the four output levels 0.3, 0.425, 0.675 and 0.8 V.
+
+| Corner | pm amplify | pm reset | ugf amplify (0.3 V) | ugf reset | Gain at 0.425 / 0.675 V | Gain at 0.3 / 0.8 V |
+|---|---|---|---|---|---|---|
+| tt | 89.4 to 89.9 | 66.8 | 7.74 | 38.9 | 73.4 / 74.3 | 72.0 / 74.0 |
+| ss_hot | 89.3 to 89.7 | 65.8 | 5.83 | 26.2 | 70.3 / 71.0 | 68.2 / 70.1 |
+| ff_cold | 89.6 to 90.3 | 61.6 | 10.66 | 61.9 | 76.7 / 77.7 | 75.6 / 77.7 |
+
+The output levels land within 2 mV of their set values at every corner through the 10 Mohm DC path (`tests/loop.test`). At ff, 85 C and 1.08 V, outside sign-off, `tests/loop.test` (loop-ff-hot) holds the gain at the slope points at 70 dB or more.
+
+## Headroom
+
+`tests/headroom.test` prints the least VDS - VDSAT of each device group, at 0.3 V and 0.8 V out. Values in mV, the lower of the two output levels.
+
+| Group | ss_hot | ff_cold | ss, -40 C, 1.08 V | ff, 85 C, 1.08 V |
 |---|---|---|---|---|
-| Input pair MP1, MP2 | 10/0.5 um, 2 fingers | 2 a side | 17 uA a side | gm/ID near 15, W L = 10 um2 a side for the 1/f budget |
-| Pair dummies | 5/0.5 um | 1 at each end | 0 | |
-| Mirror MN3, MN4 | 4/1 um, 2 fingers | 1 each | 17 uA | |
-| Tail | 25/0.5 um, 5 fingers | 3 | 33 uA | |
-| Stage 2 MN5 | 4/1 um, 2 fingers | 10 | 120 uA | same L as the mirror, so v1 lands near the mirror's VGS |
-| Stage-2 load MP6 | 25/0.5 um, 5 fingers | 12 | 120 uA | 0.4 uA/um keeps VDSAT at 0.147 V at ss_hot |
-| Bias MPB, MNB1, MNB2 | 25/0.5 um; 4/1 um | 1 each | 10 uA | |
-| Miller capacitor | cap_cmim 21.6 x 21.6 um | | | 0.70 pF |
-| Nulling resistor | rppd 1 x 16 um | | | 4.2 kohm at res_typ |
+| pair | 429 | 503 | 585 | 334 |
+| tail | 140 | 418 | 145 | 215 |
+| sink | 60 | 65 | 41 | 69 |
+| casc_n | 128 | 159 | 232 | 33 |
+| mirror | 61 | 100 | 59 | 70 |
+| casc_p | 128 | 136 | 231 | 41 |
+| stage2 | 52 | 115 | 128 | 48 |
+| load2 | 140 | 421 | 184 | 139 |
+| bias | 100 | 147 | 223 | 24 |
 
-The supply current of the OTA is 184 uA at ss_hot with the output at 0.8 V and 209 uA at tt with the output at 0.3 V, bias branch included (operating point of the same netlist).
+Every group keeps 50 mV at the signed-off corners. Four figures miss it outside them. At ff, 85 C, 1.08 V the NMOS cascodes keep 33 mV at 0.8 V out, the PMOS cascodes 41 mV, stage 2 48 mV at 0.3 V out, and the sink reference diode MNB1 24 mV. At ss, -40 C the sinks keep 41 mV. The test stands as a listed miss in `tests/misses`.
 
-## Figures of the first cut
+The NMOS stack is the hard one. At ff, 85 C, PSP puts the VDSAT of a weakly inverted NMOS near 0.14 V, so the sink and cascode together need about 0.39 V with their margins, while v1 sits near 0.41 V. Raising v1 further needs a narrower stage 2, and that takes MN5 under 50 mV at ss_hot with the output at 0.3 V. The two figures add to a sum that depends on the NMOS threshold only. vcn comes from a strongly inverted diode, which does not follow the weakly inverted cascodes with temperature. The fold node therefore rises, relative to what the sinks need, from -40 C to 85 C, and no single size of MNBC centres it at both ends. A replica-biased cascode gate would track better. It is left for `habsize size`.
 
-Loop bench `bench/loop.sp` on the schematic netlist, run on its own with ngspice 45 at the model sections, temperatures and supplies of the three corners of the specification (`signoff sim signoff/readout.toml loop --schematic --corner ss_hot` gave the same 67.1 degrees). Margins are in degrees, crossovers in MHz.
+The VDSAT of the NMOS cascode bias diode at ss_hot is 0.263 V against 0.299 V from 2/(gm/ID), -12 % (`tests/headroom.test`, vdsat-gm-id).
 
-| Corner | pm amplify, out 0.3 V | pm amplify, out 0.8 V | pm reset | ugf amplify | ugf reset | DC gain, out 0.3 / 0.8 V |
-|---|---|---|---|---|---|---|
-| tt | 92.0 | 91.5 | 70.5 | 10.1 | 45.7 | 52.9 / 54.9 dB |
-| ss_hot | 91.6 | 91.2 | 67.1 | 7.7 | 32.0 | 52.3 / 53.4 dB |
-| ff_cold | 92.6 | 92.1 | 71.0 | 13.8 | 68.3 | 53.0 / 55.5 dB |
+## Noise
 
-The reset phase sets the compensation, as the review expected. There the output drives Cc and, through the reset switch, the 2 pF source, about 3 pF in all. We reached 65 degrees at ss_hot by raising the Miller capacitor from 0.5 pF to 0.7 pF and the nulling resistor to about 4 kohm, with 120 uA in the second stage. A larger resistor helped at ss_hot but cost margin at tt and ff_cold, where the third pole moves in. The amplify crossover fell to 7.7 MHz at ss_hot against the plan's 12.6 MHz at tt, which leaves about 20 ns of closed-loop time constant at ss_hot. The settling bench of the channel will tell whether that is enough.
+`tests/noise.test` runs ngspice .noise on the OTA in the amplify configuration at tt. The input-referred density is 502 nV/sqrt(Hz) at 1 kHz and 29.4 nV/sqrt(Hz) at 1 MHz. The channel thermal part at 1 MHz is 21.1 nV/sqrt(Hz), against 21.15 nV/sqrt(Hz) from 8kT(2/3)/gm1 x (1 + gm_sink/gm1 + gm_mirror/gm1) with the kit's thermal factor (FNTO = 1.85 for the PMOS). With the long-channel factor the hand value is 18.4 nV/sqrt(Hz). The rest of the 1 MHz figure is flicker noise and induced gate noise, so the 1/f corner lies near 1 MHz. The sinks run at gm_sink/gm1 = 2.75, because their headroom pushed them into weak inversion. The noise bench of the channel will judge the output noise after CDS.
 
-After layout, `signoff run signoff/readout.toml` simulates the same bench on the netlist that Magic extracts from `build/gds/readout_ota.gds` (243 fF of wiring capacitance, 51.84 x 94.00 um). The run of 2026-12-23 gave:
+## First cut and folded stage
 
-| Corner | pm amplify, out 0.3 V | pm amplify, out 0.8 V | pm reset | ugf amplify | ugf reset | DC gain, out 0.3 / 0.8 V |
-|---|---|---|---|---|---|---|
-| tt | 90.9 | 90.5 | 68.0 | 9.9 | 43.8 | 53.0 / 55.0 dB |
-| ss_hot | 90.6 | 90.3 | 64.8 | 7.5 | 30.9 | 52.3 / 53.4 dB |
-| ff_cold | 91.4 | 91.1 | 68.5 | 13.5 | 64.8 | 53.2 / 55.7 dB |
+The first cut was a plain two-stage amplifier with an NMOS mirror load (figures of the extracted layout, signoff run of 2026-12-23). The folded stage figures are on the schematic as above.
 
-The wiring costs about 2 degrees of reset margin, so ss_hot ends 0.2 degree under the 65 degree target of the plan and 9.8 degrees over the 55 degree limit.
+| Figure | First cut, extracted | Folded stage, schematic |
+|---|---|---|
+| DC gain at ss_hot | 52.3 dB at 0.3 V, 53.4 dB at 0.8 V | 70.3 dB at 0.425 V, 68.2 dB at 0.3 V |
+| Reset margin tt / ss_hot / ff_cold | 68.0 / 64.8 / 68.5 deg | 66.8 / 65.8 / 61.6 deg |
+| Amplify crossover tt / ss_hot / ff_cold | 9.9 / 7.5 / 13.5 MHz | 7.74 / 5.83 / 10.66 MHz |
+| Reset crossover ss_hot | 30.9 MHz | 26.2 MHz |
+| Supply current | 209 uA at tt | 271 uA at tt, 290 uA at ff_cold |
 
-With the Miller capacitor cut to a quarter (10.8 x 10.8 um), the same bench gives 24 degrees in the reset phase at every corner and 73 to 76 degrees in the amplify phase, so only the reset phase sees that fault.
+## Targets not met
 
-## Open points
+| Target | Best figure | What it trades |
+|---|---|---|
+| Amplify crossover at least 8 MHz at ss_hot | 5.83 MHz | The reset margin and the current. A Miller capacitor of 24 x 24 um gives 6.25 MHz with 58.8 degrees at ff_cold. More gm1 costs 2.4 times its current in the pair and sinks. The settle bench of the channel will show whether 5.83 MHz meets the 200 ns row. |
+| Each sink at least 1.2 times the tail | 1.12 at ss_hot, 1.01 at tt, 0.89 at ff_cold | DC gain. Five sink units with a narrower tail (22.5 um) met 1.21 at every corner, but the higher cascode current took the gain at ss_hot to 67.1 dB, under the 70 dB target. The ratio moves with the corner because the tail is mirrored through MNB2, whose drain sits at pbias, and the sinks straight from MNB1. The reset transient of the settle bench will show whether the starved branch matters. |
+| 50 mV of headroom at ff, 85 C and at ss, -40 C | see Headroom | see Headroom |
+| 1/f corner at most 100 kHz (stretch) | near 1 MHz | Gate area of the pair and the sinks' weak inversion |
 
-The DC gain of 52 to 55 dB misses both the plan's 66 dB at ss_hot and the 70 dB stretch row. The NMOS devices limit it: their Early voltage at 0.4 V of VDS is only 2.1 V at L = 0.5 um and 3.7 V at L = 2 um, while the PMOS reaches 13 V at L = 2 um. Longer NMOS in the mirror and the second stage gained about 3 dB and cost 10 to 15 degrees of reset margin through the larger gate capacitance. The gain is taken up again with `habsize size`, which may need a different stage-1 load.
+Two other compensations were tried and dropped. Feeding the Miller capacitor to the fold node (indirect compensation) gave 79 to 84 degrees of reset margin with a 30 x 30 um capacitor, at 4.9 MHz of amplify crossover at ss_hot. With 24 x 24 um its loop gain rose above unity again near 140 MHz at ff_cold. A resistor in series did not help. It would also change the plan's compensation, which needs a review first.
