@@ -21,7 +21,7 @@ build/design/readout_ota.spice: $(SIZES) bin/habsize $(wildcard lib/habsize/*.tc
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/readout.py $(SIZES)
+build/gds/%.gds: $(wildcard layout/*.py) $(SIZES)
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r layout/readout.py \
 		-rd kit=$(KIT) -rd sizes=$(SIZES) -rd cell=$* -rd out=$@
