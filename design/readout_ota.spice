@@ -2,12 +2,12 @@
 * written by habsize netlist from design/readout_ota.sizes.json; edit the sizes, not this file
 .subckt readout_ota inn inp out ibias vdd vss
 XMNB1a ibias ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNB2a pbias ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNB3a vcp ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMPB1a pbias pbias vdd vdd sg13_lv_pmos w=45u l=0.5u ng=5
-XMPB2a vcn pbias vdd vdd sg13_lv_pmos w=45u l=0.5u ng=5
-XMNBCa vcn vcn vss vss sg13_lv_nmos w=2.8u l=2u ng=1
-XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=1.7u l=1u ng=1
+XMNB2a pbias ibias vss vss sg13_lv_nmos w=14u l=2u ng=2
+XMNB3a vcp ibias vss vss sg13_lv_nmos w=14u l=2u ng=2
+XMPB1a pbias pbias vdd vdd sg13_lv_pmos w=22.5u l=0.5u ng=5
+XMPB2a vcn pbias vdd vdd sg13_lv_pmos w=22.5u l=0.5u ng=5
+XMNBCa vcn vcn vss vss sg13_lv_nmos w=1.4u l=2u ng=1
+XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=0.85u l=1u ng=1
 XMPTa tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPTb tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPTc tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
@@ -49,30 +49,36 @@ XMPC2a v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC2b v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC2c v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
 XMPC2d v1 vcp m2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-XMN5a out v1 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
-XMN5b out v1 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
-XMN5c out v1 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
-XMN5d out v1 vss vss sg13_lv_nmos w=4.6u l=1u ng=2
-XMP6a out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6b out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6c out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6d out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6e out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6f out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6g out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6h out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6i out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6j out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6k out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6l out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6m out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6n out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6o out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6p out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6q out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
-XMP6r out pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMN5a out v1 vss vss sg13_lv_nmos w=5u l=1u ng=2
+XMN5b out v1 vss vss sg13_lv_nmos w=5u l=1u ng=2
+XMN5c out v1 vss vss sg13_lv_nmos w=5u l=1u ng=2
+XMN5d out v1 vss vss sg13_lv_nmos w=5u l=1u ng=2
+XMP6a out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6b out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6c out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6d out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6e out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6f out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6g out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6h out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6i out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6j out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6k out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6l out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6m out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6n out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6o out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6p out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6q out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6r out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6s out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6t out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6u out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6v out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6w out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6x out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
 XMPDa vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 XMPDb vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1
-XRZ v1 mid vss rppd w=1u l=19u b=0
-XCM mid out cap_cmim w=25u l=25u
+XRZ v1 mid vss rppd w=1u l=18u b=0
+XCM mid out cap_cmim w=24.5u l=24.5u
 .ends readout_ota

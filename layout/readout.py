@@ -21,6 +21,7 @@ OTA_DEVICES = {
     "stage2": "sg13_lv_nmos",
     "load2": "sg13_lv_pmos",
     "bias_n": "sg13_lv_nmos",
+    "bias_m": "sg13_lv_nmos",
     "bias_p": "sg13_lv_pmos",
     "bias_cn": "sg13_lv_nmos",
     "bias_cp": "sg13_lv_pmos",
@@ -46,8 +47,8 @@ def draw_readout_ota(layout, sizes):
         return [[slot] for slot in slots]
 
     # NMOS: bias, stage 2, folding sinks, cascodes
-    nmos_chunks = [units("bias_n", "ibias", "ibias") + units("bias_n", "ibias", "pbias")
-                   + units("bias_n", "ibias", "vcp") + units("bias_cn", "vcn", "vcn")]
+    nmos_chunks = [units("bias_n", "ibias", "ibias") + units("bias_m", "ibias", "pbias")
+                   + units("bias_m", "ibias", "vcp") + units("bias_cn", "vcn", "vcn")]
     nmos_chunks += singles(units("stage2", "v1", "out"))
     nmos_chunks += draw.matched_chunks(units("sink", "ibias", "f1"), units("sink", "ibias", "f2"),
                                        draw.common_centroid_slots)
