@@ -6,8 +6,8 @@ XMNB2a pbias ibias vss vss sg13_lv_nmos w=14u l=2u ng=2
 XMNB3a vcp ibias vss vss sg13_lv_nmos w=14u l=2u ng=2
 XMPB1a pbias pbias vdd vdd sg13_lv_pmos w=22.5u l=0.5u ng=5
 XMPB2a vcn pbias vdd vdd sg13_lv_pmos w=22.5u l=0.5u ng=5
-XMNBCa vcn vcn vss vss sg13_lv_nmos w=1.4u l=2u ng=1
-XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=0.85u l=1u ng=1
+XMNBCa vcn vcn vss vss sg13_lv_nmos w=1.35u l=2u ng=1
+XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1
 XMPTa tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPTb tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPTc tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
