@@ -65,6 +65,9 @@ WELL_MARGIN = 240
 TRUNK = 500
 POWER_TRUNK = 2000
 TRUNK_SPACE = 500
+QUIET_SPACE = 1500
+QUIET_TRACK_GAP = 500
+PASSIVE_SPACE = 1500
 ROW_TARGET = 50000
 
 POWER = ("vdd", "vss")
@@ -318,9 +321,10 @@ class Slot:
 
 
 class Channel:
-    """Metal3 tracks beside a row, one per net in trunk order, reached by Metal2 stubs."""
+    """Metal3 tracks beside a row, one per net in track order, reached by Metal2 stubs.
+    The row lies on the edge side; a quiet net's track stands further from its neighbours."""
 
-    def __init__(self, nets, order, edge, direction):
+    def __init__(self, nets, order, edge, direction, quiet=()):
         self.nets = [net for net in order if net in nets]
         missing = set(nets) - set(self.nets)
         if missing:
@@ -328,12 +332,19 @@ class Channel:
         self.edge = edge
         self.direction = direction
         self.stubs = []
+        quiet = set(quiet)
+        self.offsets = []
+        offset = 0
+        for index, net in enumerate(self.nets):
+            if index:
+                offset += TRACK_PITCH + (QUIET_TRACK_GAP if quiet & {net, self.nets[index - 1]} else 0)
+            self.offsets.append(offset)
 
     def extent(self):
-        return len(self.nets) * TRACK_PITCH
+        return self.offsets[-1] + TRACK_PITCH if self.nets else 0
 
     def track_y(self, net):
-        return self.edge + self.direction * (self.nets.index(net) * TRACK_PITCH + TRACK // 2)
+        return self.edge + self.direction * (self.offsets[self.nets.index(net)] + TRACK // 2)
 
 
 class Row:
@@ -532,17 +543,24 @@ def ring(canvas, kind, outer):
 # Routing to the trunks
 
 class Trunks:
-    """Vertical Metal4 trunks right of the rows, one per net, fed by channel tracks and rail exits."""
+    """Vertical Metal4 trunks right of the rows, one per net, fed by channel tracks and rail exits.
+    Trunks of the quiet nets stand further from their neighbours. A channel's tracks are ordered
+    by tracks when it is given, else by the trunk order."""
 
-    def __init__(self, order):
+    def __init__(self, order, quiet=(), tracks=None):
         self.order = order
+        self.quiet = set(quiet)
+        self.tracks = tracks or order
         self.channels = []
         self.exits = []
         self.spans = {}
         self.places = {}
 
-    def channel(self, nets, edge, direction):
-        channel = Channel(nets, self.order, edge, direction)
+    def channel(self, nets, bottom, direction):
+        """Tracks from bottom up, for a row above them (direction -1) or below them (1)."""
+        channel = Channel(nets, self.tracks, bottom, direction, self.quiet)
+        if direction < 0:
+            channel.edge = bottom + channel.extent()
         self.channels.append(channel)
         return channel
 
@@ -557,12 +575,20 @@ class Trunks:
     def connect(self, net, low, high):
         self.spans.setdefault(net, []).append((low, high))
 
-    def place(self, left):
+    def place(self, left, gaps=None):
+        """Trunks from left in order; gaps keeps room of the given width right of a net's trunk."""
+        gaps = gaps or {}
         x = left
+        previous = None
         for net in self.order:
+            if previous in gaps:
+                x += gaps[previous]
+            elif previous is not None:
+                x += QUIET_SPACE if self.quiet & {net, previous} else TRUNK_SPACE
             width = POWER_TRUNK if net in POWER else TRUNK
             self.places[net] = (x, x + width)
-            x += width + TRUNK_SPACE
+            x += width
+            previous = net
 
     def route(self, canvas):
         """Stubs up to their tracks, tracks across to their trunks, rail exits across."""
@@ -601,24 +627,26 @@ class Trunks:
                 canvas.label("Metal4", net, trunk & pya.Box(left, centre - 400, right, centre + 400))
 
 
-def tapped_rows(canvas, rows, kind, y, trunks):
+def tapped_rows(canvas, rows, kind, y, trunks, right=None):
     """Rows stacked up from y, each over its own tap rail, a channel for floating sources between
-    them when needed; returns the rows' extent and the next free y."""
+    them when needed; returns the rows' extent and the next free y. Given right, every row ends
+    there, which keeps the tracks of the narrower rows short."""
     extent = pya.Box()
     for row in rows:
-        rail = tap(canvas, kind, -300, y, row.width + 600, TAP_WIDTH)
+        left = 0 if right is None else right - row.width
+        rail = tap(canvas, kind, left - 300, y, row.width + 600, TAP_WIDTH)
         origin = y + TAP_WIDTH + TAP_GAP
         lower = None
         sources = row.source_nets()
         if sources:
-            lower = trunks.channel(sources, origin + len(sources) * TRACK_PITCH, -1)
+            lower = trunks.channel(sources, origin, -1)
             origin = lower.edge + SOURCE_GAP
         channel = trunks.channel(row.nets(), origin + row.top + RAIL_GAP, 1)
-        row.draw(canvas, pya.Trans(0, origin), rail.top - origin, channel, lower)
+        row.draw(canvas, pya.Trans(left, origin), rail.top - origin, channel, lower)
         if kind == "ntap1":
-            canvas.box("NWell", -300 - WELL_MARGIN, y - WELL_MARGIN, row.width + 300 + WELL_MARGIN, origin + row.top + 300)
+            canvas.box("NWell", left - 300 - WELL_MARGIN, y - WELL_MARGIN, left + row.width + 300 + WELL_MARGIN, origin + row.top + 300)
         trunks.rail_exit(canvas, RAIL_NET[kind], rail)
-        extent += pya.Box(-300, y, row.width + 300, origin + row.top)
+        extent += pya.Box(left - 300, y, left + row.width + 300, origin + row.top)
         y = channel.edge + channel.extent() + CHANNEL_MARGIN
     return extent, y
 
