@@ -2,12 +2,13 @@
 * written by habsize netlist from design/readout_ota.sizes.json; edit the sizes, not this file
 .subckt readout_ota inn inp out ibias vdd vss
 XMNB1a ibias ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNB2a pbias ibias vss vss sg13_lv_nmos w=14u l=2u ng=2
+XMNB2a nb2 ibias vss vss sg13_lv_nmos w=14u l=2u ng=2
+XMNB2Ca pbias vcn nb2 vss sg13_lv_nmos w=20u l=1u ng=2
 XMNB3a vcp ibias vss vss sg13_lv_nmos w=14u l=2u ng=2
-XMPB1a pbias pbias vdd vdd sg13_lv_pmos w=22.5u l=0.5u ng=5
-XMPB2a vcn pbias vdd vdd sg13_lv_pmos w=22.5u l=0.5u ng=5
-XMNBCa vcn vcn vss vss sg13_lv_nmos w=1.35u l=2u ng=1
-XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1
+XMPB1a pbias pbias vdd vdd sg13_lv_pmos w=19.5u l=0.5u ng=5
+XMPB2a vcn pbias vdd vdd sg13_lv_pmos w=19.5u l=0.5u ng=5
+XMNBCa vcn vcn vss vss sg13_lv_nmos w=0.95u l=2u ng=1
+XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=0.7u l=1u ng=1
 XMPTa tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPTb tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPTc tail pbias vdd vdd sg13_lv_pmos w=25u l=0.5u ng=5
@@ -21,22 +22,22 @@ XMP2a f2 inp tail vdd sg13_lv_pmos w=10u l=1u ng=2
 XMP2b f2 inp tail vdd sg13_lv_pmos w=10u l=1u ng=2
 XMP2c f2 inp tail vdd sg13_lv_pmos w=10u l=1u ng=2
 XMP2d f2 inp tail vdd sg13_lv_pmos w=10u l=1u ng=2
-XMNS1a f1 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNS1b f1 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNS1c f1 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNS1d f1 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNS2a f2 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNS2b f2 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNS2c f2 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNS2d f2 ibias vss vss sg13_lv_nmos w=28u l=2u ng=4
-XMNC1a d1 vcn f1 vss sg13_lv_nmos w=10u l=1u ng=2
-XMNC1b d1 vcn f1 vss sg13_lv_nmos w=10u l=1u ng=2
-XMNC1c d1 vcn f1 vss sg13_lv_nmos w=10u l=1u ng=2
-XMNC1d d1 vcn f1 vss sg13_lv_nmos w=10u l=1u ng=2
-XMNC2a v1 vcn f2 vss sg13_lv_nmos w=10u l=1u ng=2
-XMNC2b v1 vcn f2 vss sg13_lv_nmos w=10u l=1u ng=2
-XMNC2c v1 vcn f2 vss sg13_lv_nmos w=10u l=1u ng=2
-XMNC2d v1 vcn f2 vss sg13_lv_nmos w=10u l=1u ng=2
+XMNS1a f1 ibias vss vss sg13_lv_nmos w=28.4u l=2u ng=4
+XMNS1b f1 ibias vss vss sg13_lv_nmos w=28.4u l=2u ng=4
+XMNS1c f1 ibias vss vss sg13_lv_nmos w=28.4u l=2u ng=4
+XMNS1d f1 ibias vss vss sg13_lv_nmos w=28.4u l=2u ng=4
+XMNS2a f2 ibias vss vss sg13_lv_nmos w=28.4u l=2u ng=4
+XMNS2b f2 ibias vss vss sg13_lv_nmos w=28.4u l=2u ng=4
+XMNS2c f2 ibias vss vss sg13_lv_nmos w=28.4u l=2u ng=4
+XMNS2d f2 ibias vss vss sg13_lv_nmos w=28.4u l=2u ng=4
+XMNC1a d1 vcn f1 vss sg13_lv_nmos w=12u l=1.2u ng=2
+XMNC1b d1 vcn f1 vss sg13_lv_nmos w=12u l=1.2u ng=2
+XMNC1c d1 vcn f1 vss sg13_lv_nmos w=12u l=1.2u ng=2
+XMNC1d d1 vcn f1 vss sg13_lv_nmos w=12u l=1.2u ng=2
+XMNC2a v1 vcn f2 vss sg13_lv_nmos w=12u l=1.2u ng=2
+XMNC2b v1 vcn f2 vss sg13_lv_nmos w=12u l=1.2u ng=2
+XMNC2c v1 vcn f2 vss sg13_lv_nmos w=12u l=1.2u ng=2
+XMNC2d v1 vcn f2 vss sg13_lv_nmos w=12u l=1.2u ng=2
 XMPM1a m1 d1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
 XMPM1b m1 d1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
 XMPM2a m2 d1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=2
@@ -77,8 +78,11 @@ XMP6u out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
 XMP6v out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
 XMP6w out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
 XMP6x out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6y out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6z out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
+XMP6aa out pbias vdd vdd sg13_lv_pmos w=25u l=0.7u ng=5
 XMPDa vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1
 XMPDb vdd vdd vdd vdd sg13_lv_pmos w=5u l=1u ng=1
-XRZ v1 mid vss rppd w=1u l=18u b=0
-XCM mid out cap_cmim w=24.5u l=24.5u
+XRZ v1 mid vss rppd w=1u l=19u b=0
+XCM mid out cap_cmim w=23.5u l=23.5u
 .ends readout_ota

@@ -22,6 +22,7 @@ OTA_DEVICES = {
     "load2": "sg13_lv_pmos",
     "bias_n": "sg13_lv_nmos",
     "bias_m": "sg13_lv_nmos",
+    "bias_mc": "sg13_lv_nmos",
     "bias_p": "sg13_lv_pmos",
     "bias_cn": "sg13_lv_nmos",
     "bias_cp": "sg13_lv_pmos",
@@ -31,10 +32,10 @@ OTA_PORTS = ["inn", "inp", "out", "ibias", "vdd", "vss"]
 # The first stage's nodes come first, so their tracks are short, and stand apart from the rest.
 # The zero resistor stands between the v1 and f2 trunks.
 OTA_QUIET = ["d1", "f1", "v1", "f2"]
-OTA_TRUNKS = OTA_QUIET + ["inn", "inp", "m1", "m2", "tail", "out", "ibias", "vcn", "vcp", "pbias", "vss", "vdd"]
+OTA_TRUNKS = OTA_QUIET + ["inn", "inp", "m1", "m2", "tail", "out", "ibias", "vcn", "vcp", "pbias", "nb2", "vss", "vdd"]
 # Where a channel has bias or input tracks, one runs between any two first-stage nodes.
 OTA_TRACKS = ["v1", "vcn", "vcp", "d1", "m1", "m2", "f1", "inp", "ibias", "f2", "inn", "out", "tail",
-              "pbias", "vss", "vdd"]
+              "pbias", "nb2", "vss", "vdd"]
 
 # Pair rings: content margin, then the N-well ring's and the substrate ring's outer edges
 PAIR_MARGIN = 310
@@ -59,7 +60,8 @@ def draw_readout_ota(layout, sizes):
 
     # NMOS up to the pair: bias, folding sinks, then stage 2 with the cascodes beside it
     nmos_groups = [
-        [units("bias_n", "ibias", "ibias") + units("bias_m", "ibias", "pbias")
+        [units("bias_n", "ibias", "ibias") + units("bias_m", "ibias", "nb2")
+         + units("bias_mc", "vcn", "pbias", "nb2")
          + units("bias_m", "ibias", "vcp") + units("bias_cn", "vcn", "vcn")],
         draw.matched_chunks(units("sink", "ibias", "f1"), units("sink", "ibias", "f2"),
                             draw.common_centroid_slots),

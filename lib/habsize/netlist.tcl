@@ -4,7 +4,8 @@ namespace eval habsize::netlist {
     # role, instance name, drain gate source bulk
     variable ota_devices {
         bias_n  MNB1 {ibias ibias vss vss}
-        bias_m  MNB2 {pbias ibias vss vss}
+        bias_m  MNB2 {nb2 ibias vss vss}
+        bias_mc MNB2C {pbias vcn nb2 vss}
         bias_m  MNB3 {vcp ibias vss vss}
         bias_p  MPB1 {pbias pbias vdd vdd}
         bias_p  MPB2 {vcn pbias vdd vdd}

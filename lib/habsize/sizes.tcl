@@ -4,7 +4,7 @@ package require json
 namespace eval habsize::sizes {
     variable roles {
         pair pair_dummy tail sink casc_n mirror casc_p stage2 load2
-        bias_n bias_m bias_p bias_cn bias_cp
+        bias_n bias_m bias_mc bias_p bias_cn bias_cp
     }
     variable passives {cm rz}
     variable models {
