@@ -96,18 +96,23 @@ test startup-high-supply {every bias line comes up to its operating point on a r
 
 # The copy is held against the design's operating point. Its own operating
 # point has vcn near 0 V too, and against that the fault would show only
-# while the floating node drifts.
+# while the floating node drifts. pbias goes too, because MNB2's cascode
+# hangs from vcn.
 test startup-unfed {with MPB2 removed, vcn stays far from the design's operating point} -body {
     set netlist [unfed_vcn]
-    set misses {}
+    set caught {}
     foreach corner {ss_hot ff_cold} {
         lassign [startup design_$corner $design_netlist $corner] op
         lassign [startup unfed_$corner $netlist $corner] -> end
+        set lines {}
         foreach {line want got} [startup_misses $op $end 0.003] {
-            lappend misses $line
+            lappend lines $line
+        }
+        if {"vcn" in $lines} {
+            lappend caught $corner
         }
     }
-    return $misses
-} -result {vcn vcn}
+    return $caught
+} -result {ss_hot ff_cold}
 
 cleanupTests
