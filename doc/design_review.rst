@@ -15,7 +15,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R1
      - The Miller capacitor cut to a quarter keeps 68 to 77 degrees in the amplify phase, so a bench that looks only at that phase passes it. The reset phase (beta near 1 through the reset switch, Cc on the output) is the tight loop.
      - serious
-     - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. The folded-cascode OTA is compensated for the reset phase: 66.8, 65.8 and 61.6 degrees at tt, ss_hot and ff_cold on the schematic (``doc/sizing.md``). The first cut read 24 degrees in the reset phase with the capacitor at a quarter; the folded stage has not been run with that fault yet.
+     - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. The folded-cascode OTA is compensated for the reset phase: 63.2, 63.0 and 60.5 degrees at tt, ss_hot and ff_cold on the extracted layout (``doc/sizing.md``). The first cut read 24 degrees in the reset phase with the capacitor at a quarter; the folded stage has not been run with that fault yet.
      - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; the planted fault miller_quarter is not yet built
    * - R2
      - The loop runs through Cf inside the extracted readout, so a plain deck cannot cut it for Tian's probe.
@@ -70,7 +70,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R12
      - The closed-loop time constant was 12.6 ns, not 20 ns; a 40/1 um stage-2 load has 0.255 V of saturation voltage at ss_hot; an L = 0.5 um pair has its 1/f corner near 690 kHz.
      - minor
-     - The stage-2 load is fed from a PMOS diode at a lower density and saturates at 0.141 V at ss_hot with the output at 0.8 V. The pair is 40/1 um a side; its 1/f corner with the sinks is still near 1 MHz (``doc/sizing.md``), so the 1/f stretch row is expected to miss.
+     - The stage-2 load (25/0.7 um units) saturates at 0.139 V at ss_hot with the output at 0.8 V. The pair is 40/1 um a side; its 1/f corner with the sinks is above 1 MHz (``doc/sizing.md``), so the 1/f stretch row is expected to miss.
      - ``tests/ota.test`` (load headroom at ss_hot, with a narrower bias diode just past 0.15 V); ``tests/noise.test``; noise bench not yet covered
    * - R13
      - cds_noise dominates CI time.
@@ -107,7 +107,7 @@ Three more cases came from a second reading of the plan and the specification, w
 Folded-cascode first stage
 --------------------------
 
-The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-cascode first stage. That change was reviewed once more, by hand calculation from the plan and the kit's model files, and the findings F1 to F6 came out of it. The figures below are from the schematic (``signoff sim signoff/readout.toml loop --schematic`` and the tests named), unless the row says otherwise.
+The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-cascode first stage. That change was reviewed once more, by hand calculation from the plan and the kit's model files, and the findings F1 to F6 came out of it. The loop figures below are from the extracted layout (``signoff run``), the others from the tests named.
 
 .. list-table::
    :header-rows: 1
@@ -121,32 +121,32 @@ The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-
    * - F1
      - The gain budget adds to 0.98 % at 66 dB, and the gain was measured only at the ends of the output range.
      - serious
-     - The loop bench runs the amplify phase at 0.3, 0.425, 0.675 and 0.8 V out through a 10 Mohm DC path, and prints the gain at the slope points as ``ota_gain_db``. 73.4, 70.3 and 76.7 dB at tt, ss_hot and ff_cold, and at least 70 dB at ff, 85 C, 1.08 V.
+     - The loop bench runs the amplify phase at 0.3, 0.425, 0.675 and 0.8 V out through a 10 Mohm DC path, and prints the gain at the slope points as ``ota_gain_db``: at least 73.0, 70.3 and 75.8 dB at tt, ss_hot and ff_cold, and 70.3 dB on the schematic at ff, 85 C, 1.08 V.
      - ``signoff run`` (ota_dc_gain row, on the extracted layout); ``tests/loop.test`` (output levels within 10 mV, the ff, 85 C case)
    * - F2
      - The sink and cascode stack hangs from the stage-2 gate, so at ff, 85 C, 1.08 V its headroom is gone.
      - serious
-     - Stage 2 narrowed to 18.4 um of gate to raise v1, sinks at L = 2 um. Every device keeps 50 mV at ss_hot and ff_cold. At ff, 85 C, 1.08 V the NMOS cascodes keep 33 mV, the PMOS cascodes 41 mV, stage 2 48 mV and the reference diode 24 mV, and at ss, -40 C the sinks 41 mV. The gain there still meets 70 dB at the slope points. The limit is the NMOS threshold, as ``doc/sizing.md`` explains.
+     - Stage 2 narrowed to 20 um of gate to raise v1, sinks at L = 2 um. Every device keeps 50 mV at ss_hot, ff_cold and ss at -40 C. At ff, 85 C, 1.08 V the NMOS cascodes keep 3 mV at 0.8 V out, the PMOS cascodes 48 mV and the reference diode 24 mV. The gain there still meets 70 dB at the slope points. The limit is the NMOS threshold, as ``doc/sizing.md`` explains.
      - ``tests/headroom.test`` at four cases and both output levels, a listed miss in ``tests/misses``; ``tests/loop.test`` (ff, 85 C gain)
    * - F3
      - At 6.0 MHz of amplify crossover, 0.1 % settling takes 193 ns to 195 ns after extraction, against 200 ns.
      - minor
-     - Not met: 5.83 MHz at ss_hot. More crossover costs reset margin or current (``doc/sizing.md``). The reason of the settling row in ``signoff/pending`` names it.
+     - Not met: 5.50 MHz at ss_hot. More crossover costs reset margin or current (``doc/sizing.md``). The reason of the settling row in ``signoff/pending`` names it.
      - loop bench ``ugf_mhz``; settle bench not yet covered
    * - F4
      - The sinks and mirror raise the white noise by about 1.9, and their 1/f was left out.
      - minor
-     - .noise on the OTA at tt: 29.4 nV/sqrt(Hz) at 1 MHz, of which 21.1 nV/sqrt(Hz) is channel thermal noise, against 21.15 nV/sqrt(Hz) by hand with the kit's PMOS thermal factor; 502 nV/sqrt(Hz) at 1 kHz. gm_sink/gm1 is 2.75.
+     - .noise on the OTA at tt: 34.1 nV/sqrt(Hz) at 1 MHz, of which 23.7 nV/sqrt(Hz) is channel thermal noise, against 23.7 nV/sqrt(Hz) by hand with the kit's PMOS thermal factor; 616 nV/sqrt(Hz) at 1 kHz. gm_sink/gm1 is 3.2.
      - ``tests/noise.test``; noise bench not yet covered
    * - F5
      - A tail of three units has no headroom at ss_hot.
      - minor
-     - Five units, fed from a PMOS diode at a lower density than the first cut; 140 mV of headroom at ss_hot.
+     - Five units, fed from a PMOS diode at a lower density than the first cut; 146 mV of headroom at ss_hot.
      - ``tests/headroom.test``
    * - F6
      - With sinks equal to the tail, a reset at 0.8 V out starves one cascode branch.
      - minor
-     - Not met: the sinks carry 1.12, 1.01 and 0.89 times the tail at ss_hot, tt and ff_cold. Meeting 1.2 at every corner cost 3 dB of gain at ss_hot (``doc/sizing.md``).
-     - reset transient of the settle bench, not yet covered
+     - The sinks carry 1.22 to 1.32 times the tail over tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C. The mirrored bias branch MNB2 is cascoded from vcn, so the tail follows the sinks over the corners.
+     - ``tests/fold.test``; reset transient of the settle bench, not yet covered
 
-The review could not judge the bias start-up from the plan. ``tests/startup.test`` ramps the supply from 0 V to 1.08 V (ss_hot) and to 1.32 V (ff_cold) in 1 us with every node at 0 V, and the sink, cascode and load gates end within 3 mV of the operating point. A copy with the vcn branch left unfed ends with vcn under 90 mV and fails the same comparison.
+The review could not judge the bias start-up from the plan. ``tests/startup.test`` ramps the supply from 0 V to 1.08 V (ss_hot) and to 1.32 V (ff_cold) in 1 us with every node at 0 V, and the sink, cascode and load gates end within 3 mV of the operating point. A copy with the vcn branch left unfed ends with vcn under 130 mV and fails the same comparison.
