@@ -107,7 +107,7 @@ Three more cases came from a second reading of the plan and the specification, w
 Folded-cascode first stage
 --------------------------
 
-The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-cascode first stage. That change was reviewed once more, by hand calculation from the plan and the kit's model files, and the findings F1 to F6 came out of it. The loop figures below are from the extracted layout (``signoff run``), the others from the tests named.
+The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-cascode first stage. That change went through one more design review against the requirements and the plan, worked from calculations on the plan and the kit's model files, and the findings F1 to F6 came out of it. The loop figures below are from the extracted layout (``signoff run``), the others from the tests named.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-
    * - F4
      - The sinks and mirror raise the white noise by about 1.9, and their 1/f was left out.
      - minor
-     - .noise on the OTA at tt: 34.1 nV/sqrt(Hz) at 1 MHz, of which 23.7 nV/sqrt(Hz) is channel thermal noise, against 23.7 nV/sqrt(Hz) by hand with the kit's PMOS thermal factor; 616 nV/sqrt(Hz) at 1 kHz. gm_sink/gm1 is 3.2.
+     - .noise on the OTA at tt: 34.1 nV/sqrt(Hz) at 1 MHz, of which 23.7 nV/sqrt(Hz) is channel thermal noise, against 23.7 nV/sqrt(Hz) from 8kT(2/3)/gm1 x (1 + gm_sink/gm1 + gm_mirror/gm1) with the kit's PMOS thermal factor; 616 nV/sqrt(Hz) at 1 kHz. gm_sink/gm1 is 3.2.
      - ``tests/noise.test``; noise bench not yet covered
    * - F5
      - A tail of three units has no headroom at ss_hot.
