@@ -44,11 +44,9 @@ foreach line [split [read $channel] \n] {
 close $channel
 set failed_names [regexp -all -inline -line {^==== (\S+) FAILED$} $text]
 set failed_names [lmap {whole name} $failed_names {set name}]
-set listed 0
 foreach name $failed_names {
     if {[dict exists $misses $name]} {
         puts "listed miss: $name ([dict get $misses $name])"
-        incr listed
         incr failed -1
     }
 }

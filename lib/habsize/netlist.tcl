@@ -27,7 +27,6 @@ namespace eval habsize::netlist {
     }
 }
 
-
 proc habsize::netlist::um {value} {
     return "[format %.10g $value]u"
 }
