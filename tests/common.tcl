@@ -96,6 +96,16 @@ proc psp {unit model} {
     return "@n.xota.[string tolower $unit].n$model"
 }
 
+# An expression summing one PSP parameter over a device's units, each term
+# wrapped by form (%s stands for the instance read)
+proc unit_sum {netlist name parameter {form %s}} {
+    set terms {}
+    foreach {unit model} [netlist_units $netlist $name] {
+        lappend terms [format $form "[psp $unit $model]\[$parameter\]"]
+    }
+    join $terms " + "
+}
+
 # Netlist for a sizes dict, written the way bin/habsize writes it
 proc netlist_of {sizes path {source "sizes made by a test"}} {
     habsize::sizes::check $source $sizes
@@ -179,19 +189,13 @@ proc loop_bench {folder netlist {corner tt}} {
 
 # Operating point of an OTA netlist at a corner, output at vref plus offset
 proc ota_op {folder netlist corner offset} {
-    set gm {}
-    set cgg {}
-    foreach {unit model} [netlist_units $netlist MP1] {
-        lappend gm "[psp $unit $model]\[gm\]"
-        lappend cgg "[psp $unit $model]\[cgg\]"
-    }
     set load {}
     foreach {unit model} [role_units $netlist load2] {
         lappend load "let load2_vdsat = abs([psp $unit $model]\[vdss\])" \
             {echo "load2_vdsat_v = $&load2_vdsat"}
     }
-    set deck [ota_deck ota_op.sp $folder $netlist $corner [list @GM@ [join $gm " + "] \
-        @CGG@ [join $cgg " + "] @LOAD2@ [join $load \n] @OFFSET@ $offset]]
+    set deck [ota_deck ota_op.sp $folder $netlist $corner [list @GM@ [unit_sum $netlist MP1 gm] \
+        @CGG@ [unit_sum $netlist MP1 cgg] @LOAD2@ [join $load \n] @OFFSET@ $offset]]
     habsize::spice::figures [habsize::spice::run $deck $folder] \
         {gm1_s cin_f load2_vdsat_v out_v supply_a}
 }

@@ -4,13 +4,9 @@ set work [file join $root build test fold]
 set design_netlist [file join $root design readout_ota.spice]
 set fold_corners {tt ss_hot ff_cold ss_cold ff_hot}
 
-# Sum of one device's drain currents over its units
-proc current_sum {netlist name} {
-    set terms {}
-    foreach {unit model} [netlist_units $netlist $name] {
-        lappend terms "abs([psp $unit $model]\[ids\])"
-    }
-    join $terms " + "
+# Total gate width of a role in the sizes
+proc role_width {devices role} {
+    expr {[dict get $devices $role w] * [dict get $devices $role units]}
 }
 
 # Tail and one side's sink current at each corner, as corner {tail sink}
@@ -19,7 +15,8 @@ proc fold_currents {} {
     if {[info exists fold_figures]} {
         return $fold_figures
     }
-    set fields [list @TAIL@ [current_sum $design_netlist MPT] @SINK@ [current_sum $design_netlist MNS1]]
+    set fields [list @TAIL@ [unit_sum $design_netlist MPT ids abs(%s)] \
+        @SINK@ [unit_sum $design_netlist MNS1 ids abs(%s)]]
     set fold_figures {}
     foreach corner $fold_corners {
         set folder [file join $work $corner]
@@ -90,12 +87,9 @@ test ratio-garbled {a current that is no number is an error} -body {
 test ratio-hand {at tt the sink and tail currents lie within 40 % of the mirror ratios} -body {
     set sizes [habsize::sizes::read [file join $root design readout_ota.sizes.json]]
     set devices [dict get $sizes devices]
-    proc width {devices role} {
-        expr {[dict get $devices $role w] * [dict get $devices $role units]}
-    }
-    set sink_hand [expr {10e-6 * [width $devices sink] / [width $devices bias_n]}]
-    set branch [expr {10e-6 * [width $devices bias_m] / [width $devices bias_n]}]
-    set tail_hand [expr {$branch * [width $devices tail] / [width $devices bias_p]}]
+    set sink_hand [expr {10e-6 * [role_width $devices sink] / [role_width $devices bias_n]}]
+    set branch [expr {10e-6 * [role_width $devices bias_m] / [role_width $devices bias_n]}]
+    set tail_hand [expr {$branch * [role_width $devices tail] / [role_width $devices bias_p]}]
     lassign [dict get [fold_currents] tt] tail sink
     puts "ratio-hand: sink [format %.1f [expr {$sink * 1e6}]] uA against [format %.1f [expr {$sink_hand * 1e6}]] uA,\
         tail [format %.1f [expr {$tail * 1e6}]] uA against [format %.1f [expr {$tail_hand * 1e6}]] uA"

@@ -55,11 +55,7 @@ proc power_within {name density hand fraction} {
 proc noise_fields {netlist} {
     set fields {}
     foreach {field name} {@GM1@ MP1 @GMSINK@ MNS1 @GMMIRROR@ MPM1} {
-        set terms {}
-        foreach {unit model} [netlist_units $netlist $name] {
-            lappend terms "[psp $unit $model]\[gm\]"
-        }
-        lappend fields $field [join $terms " + "]
+        lappend fields $field [unit_sum $netlist $name gm]
     }
     set lines {}
     set roles {}
