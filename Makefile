@@ -6,18 +6,40 @@ KLAYOUT ?= klayout
 TCLSH ?= tclsh
 
 CELLS = readout_ota
-SIZES = design/readout_ota.sizes.json
+SPEC = specs/readout.tcl
+SIZES = build/design/readout_ota.sizes.json
+DESIGN = $(SIZES) build/design/readout_ota.spice build/design/readout_bench.spice build/design/readout_ota.estimates
 
-.PHONY: all build netlists gds signoff test unit clean
+# Device tables at the five corner cases that the sizing reads, at the
+# lengths the spec uses and the source-bulk voltages of the cascodes and
+# the pair; the tt table at 0 V is written last
+LENGTHS = 0.13 0.5 0.7 1 1.2 2 3
+BODY_BIASES = 0.3 0.6 0.9 0
+DEVICES = sg13_lv_nmos sg13_lv_pmos
+TABLES = $(DEVICES:%=build/charac/%_tt_27.csv)
+
+.PHONY: all build tables netlists gds signoff test unit clean
 
 all: signoff
 
 build: netlists gds
 
-netlists: build/design/readout_ota.spice
+tables: $(TABLES)
 
-build/design/readout_ota.spice: $(SIZES) bin/habsize $(wildcard lib/habsize/*.tcl)
-	bin/habsize netlist ota -kit $(KIT) -sizes $(SIZES) -out $@
+build/charac/%_tt_27.csv: bin/habsize lib/habsize/charac.tcl lib/habsize/spice.tcl
+	for vsb in $(BODY_BIASES); do \
+		bin/habsize charac -kit $(KIT) -dev $* -L "$(LENGTHS)" -vsb $$vsb -corners "ss ff" -temps "-40 85" -out build/charac \
+		&& bin/habsize charac -kit $(KIT) -dev $* -L "$(LENGTHS)" -vsb $$vsb -corners tt -out build/charac || exit 1; \
+	done
+
+netlists: $(DESIGN)
+
+# the sizing, with the loop bench beside its estimates
+$(DESIGN) &: $(SPEC) $(TABLES) bin/habsize $(wildcard lib/habsize/*.tcl) bench/loop.sp
+	@mkdir -p build/design
+	bin/habsize size ota -spec $(SPEC) -tables build/charac -out build/design -check > build/design/size.txt \
+		|| { cat build/design/size.txt; exit 1; }
+	@cat build/design/size.txt
 
 gds: $(CELLS:%=build/gds/%.gds)
 

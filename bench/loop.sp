@@ -3,8 +3,7 @@
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include ../design/readout_ota.spice
-.param vdd=1.2
-.param vref=0.3 vdc=0.1 ibias=10u
+.include ../design/readout_bench.spice
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -26,13 +25,13 @@ vprobe sum inn dc 0 ac 1
 iprobe 0 sum dc 0 ac 0
 
 * channel feedback network with kit devices
-xcsrc sum 0 cap_cmim w=36.51u l=36.51u
-xcf sum out cap_cmim w=18.26u l=18.26u
-xrst out rstg sum 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xcc x out cap_cmim w=25.82u l=25.82u
-xclamp x clampg vdc 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xsample x sampleg hold 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xch hold 0 cap_cmim w=18.26u l=18.26u
+xcsrc sum 0 cap_cmim w={csrc_side} l={csrc_side}
+xcf sum out cap_cmim w={cf_side} l={cf_side}
+xrst out rstg sum 0 sg13_lv_nmos w={reset_w} l={reset_l} ng=1
+xcc x out cap_cmim w={cc_side} l={cc_side}
+xclamp x clampg vdc 0 sg13_lv_nmos w={clamp_w} l={clamp_l} ng=1
+xsample x sampleg hold 0 sg13_lv_nmos w={sample_w} l={sample_l} ng=1
+xch hold 0 cap_cmim w={ch_side} l={ch_side}
 
 * DC path for the amplify phase; vofs sets the output level above vref.
 * 10 Mohm keeps the gate leakage of the large pair from pulling the level off.

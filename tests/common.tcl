@@ -10,22 +10,11 @@ set cases [file join $root tests cases]
 set pi 3.14159265358979
 set boltzmann 1.380649e-23
 
-# Figures of bench/loop.sp and how many times each is printed. The amplify
-# phase runs at four output levels, and the reset phase adds one pm_deg and
-# its reset_ugf_mhz.
-set loop_counts {out_v 4 pm_deg 5 ugf_mhz 4 ota_gain_end_db 2 ota_gain_db 2 reset_ugf_mhz 1}
-set loop_levels {0.3 0.425 0.675 0.8}
-
-# Model sections, temperature and supply. The first three are the corners of
-# signoff/readout.limits.toml. ss_cold and ff_hot lie outside sign-off and keep
-# typical passives.
-set corners {
-    tt      {mos mos_tt cap cap_typ res res_typ temp 27 vdd 1.2}
-    ss_hot  {mos mos_ss cap cap_wcs res res_wcs temp 85 vdd 1.08}
-    ff_cold {mos mos_ff cap cap_bcs res res_bcs temp -40 vdd 1.32}
-    ss_cold {mos mos_ss cap cap_typ res res_typ temp -40 vdd 1.08}
-    ff_hot  {mos mos_ff cap cap_typ res res_typ temp 85 vdd 1.08}
-}
+# Loop bench figures and counts, output levels and corners, as the tool has them
+set loop_counts $habsize::bench::loop_counts
+set loop_levels $habsize::bench::loop_levels
+set corners $habsize::bench::corners
+set bench_params [file join $root design readout_bench.spice]
 
 proc read_text {path} {
     set channel [open $path]
@@ -149,42 +138,10 @@ proc level_misses {levels values limit} {
     return $misses
 }
 
-# The committed loop bench with its OTA include pointed at another netlist
-# and, away from tt, its corner lines replaced
+# The committed loop bench on another OTA netlist at a corner
 proc loop_bench {folder netlist {corner tt}} {
-    global root loop_counts corners
-    set deck [read_text [file join $root bench loop.sp]]
-    set include ".include ../design/readout_ota.spice"
-    if {[string first $include $deck] < 0} {
-        error "bench/loop.sp no longer includes the OTA as '$include'"
-    }
-    set deck [string map [list $include ".include [file normalize $netlist]"] $deck]
-
-    if {$corner ne "tt"} {
-        set values [dict get $corners $corner]
-        if {[regexp -line {^\.temp\M} $deck]} {
-            error "bench/loop.sp sets its own temperature"
-        }
-        foreach {pattern line} [list \
-                {^\.lib cornerMOSlv\.lib \S+$} ".lib cornerMOSlv.lib [dict get $values mos]" \
-                {^\.lib cornerCAP\.lib \S+$} ".lib cornerCAP.lib [dict get $values cap]" \
-                {^\.lib cornerRES\.lib \S+$} ".lib cornerRES.lib [dict get $values res]" \
-                {^\.param vdd=\S+$} ".param vdd=[dict get $values vdd]\n.temp [dict get $values temp]"] {
-            if {[regsub -line $pattern $deck $line deck] != 1} {
-                error "bench/loop.sp has no single line like '$pattern'"
-            }
-        }
-    }
-
-    write_text [file join $folder loop.sp] $deck
-    set figures [habsize::spice::figures [habsize::spice::run [file join $folder loop.sp] $folder] \
-        [dict keys $loop_counts]]
-    dict for {name count} $loop_counts {
-        if {[llength [dict get $figures $name]] != $count} {
-            error "loop bench printed $name [llength [dict get $figures $name]] times, not $count"
-        }
-    }
-    return $figures
+    global root bench_params
+    habsize::bench::loop [file join $root bench loop.sp] $folder $netlist $bench_params $corner
 }
 
 # Operating point of an OTA netlist at a corner, output at vref plus offset

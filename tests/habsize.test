@@ -51,14 +51,17 @@ test sizes-good {the design's sizes file gives a netlist} -body {
     lindex [netlist_from [file join $root design readout_ota.sizes.json]] 0
 } -result 0
 
-test sizes-committed {the committed netlist equals a fresh one} -body {
+# Netlist lines without comments
+proc netlist_body {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    lsearch -all -inline -not -regexp $lines {^\*}
+}
+
+test sizes-committed {habsize netlist on the committed sizes gives the devices of the committed netlist} -body {
     netlist_from [file join $root design readout_ota.sizes.json]
-    set fresh [open [file join $work ota.spice]]
-    set committed [open [file join $root design readout_ota.spice]]
-    set same [expr {[read $fresh] eq [read $committed]}]
-    close $fresh
-    close $committed
-    set same
+    expr {[netlist_body [file join $work ota.spice]] eq [netlist_body [file join $root design readout_ota.spice]]}
 } -result 1
 
 test sizes-missing {a missing sizes file is an error} -body {

@@ -16,7 +16,8 @@ test make-netlist-nokit {make with KIT=nokit stops at the netlist with the kit n
 } -result {1 1}
 
 test make-layout-nokit {make with KIT=nokit stops at the layout with the kit named} -body {
-    lassign [make_status KIT=nokit gds] status output
+    # the sizes stand as built, so that the layout step is the one run
+    lassign [make_status KIT=nokit -o build/design/readout_ota.sizes.json build/gds/readout_ota.gds] status output
     list [expr {$status != 0}] [regexp {readout.py: unknown kit 'nokit'} $output]
 } -result {1 1}
 

@@ -52,13 +52,16 @@ proc habsize::netlist::mos_line {name nodes device} {
     return "X$name [join $nodes] $model w=[um $w] l=[um $l] ng=$ng"
 }
 
-proc habsize::netlist::ota {sizes source} {
+proc habsize::netlist::ota {sizes source {writer ""}} {
     variable ota_devices
     set devices [dict get $sizes devices]
     set passives [dict get $sizes passives]
+    if {$writer eq ""} {
+        set writer "habsize netlist from $source; edit the sizes"
+    }
 
     set lines [list "* readout_ota: two-stage Miller OTA, folded-cascode first stage" \
-        "* written by habsize netlist from $source; edit the sizes, not this file" \
+        "* written by $writer, not this file" \
         ".subckt readout_ota inn inp out ibias vdd vss"]
 
     foreach {role name nodes} $ota_devices {

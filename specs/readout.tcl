@@ -1,0 +1,73 @@
+# readout_ota sizing choices, read by habsize size
+set kit ihp-sg13g2
+set cell readout_ota
+
+# channel around the OTA
+set csrc 2e-12
+set cf 500e-15
+set cc 1e-12
+set ch 0.5e-12
+
+# supplies, references, bias
+set vdd 1.2
+set vdd_min 1.08
+set vdd_max 1.32
+set vref 0.3
+set vdc 0.1
+set ibias 10e-6
+set branch 5e-6
+
+# channel switches, um
+set switches {
+    reset  {w 8 l 0.13}
+    clamp  {w 2 l 0.13}
+    sample {w 2 l 0.13}
+}
+
+# targets: crossover and margins at ss_hot, margins at tt and ff_cold
+set crossover 8e6
+set pm_amplify 65
+set pm_reset 65
+set pm_others 60
+
+# The small-signal estimate of the reset margin reads 1 to 3 deg above the
+# loop bench, so the sizing asks it for this much more.
+set pm_guard 3
+set gain_db 70
+set headroom 0.05
+set load2_vdsat 0.15
+set supply 300e-6
+
+# Each sink must carry at least 1.2 times the tail current, so that neither
+# cascode branch starves when the reset steers the pair fully. The sinks sit
+# at a lower VDS than their diode and lose about 7 % against the mirror
+# ratio, so the ratio is set higher.
+set sink_ratio 1.3
+
+# compensation: Miller capacitor against Cc, nulling resistor width in um
+set cm_ratio 0.83
+set rz_width 1
+
+# VDS kept over VDSAT by the folding sinks and the PMOS mirror
+set sink_margin 0.08
+set mirror_margin 0.1
+
+# gm/ID at ss, 85 C and length in um; fingers and units as the layout draws
+# them. tail and the bias mirrors follow their references; load2 gives its
+# unit width and habsize picks the unit count.
+set devices {
+    pair    {gm_id 14 l 1 ng 2 units 4}
+    tail    {ng 5 units 5}
+    sink    {gm_id 16.7 l 3 ng 6 units 4}
+    casc_n  {gm_id 17.4 l 1.2 ng 2 units 4}
+    mirror  {gm_id 7.3 l 0.5 ng 2 units 2}
+    casc_p  {gm_id 14.8 l 0.5 ng 2 units 4}
+    stage2  {gm_id 7.6 l 1 ng 2 units 4}
+    load2   {l 0.7 ng 5 w 25}
+    bias_n  {ng 6 units 1}
+    bias_m  {ng 3 units 1}
+    bias_mc {gm_id 21 l 1 ng 2 units 1}
+    bias_p  {gm_id 18.8 l 0.5 ng 5 units 1}
+    bias_cn {l 2 ng 1 units 1}
+    bias_cp {l 1 ng 1 units 1}
+}
