@@ -36,6 +36,8 @@ LABEL_PURPOSE = 25
 GRID = 5
 CONT = 160
 CONT_SPACE = 180
+CONT_ARRAY_SPACE = 200
+CONT_ACTIVE = 70
 VIA = 190
 VIA_SPACE = 220
 VIA_MARGIN = 50
@@ -60,7 +62,6 @@ CHANNEL_MARGIN = 800
 RING_WIDTH = 1000
 RING_GAP = 600
 RING_SPACE = 1000
-RING_CORNER = 300
 WELL_MARGIN = 240
 TRUNK = 500
 POWER_TRUNK = 2000
@@ -519,24 +520,89 @@ def tap(canvas, kind, x, y, width, height):
     return layer_bbox(canvas.layout, cell, "Metal1").moved(x, y)
 
 
+def tap_contacts(length):
+    """Start and end of the contact run that the ntap1/ptap1 PCell centres along a tap of this length."""
+    pitch = CONT + CONT_SPACE
+    count = (length - 2 * CONT_ACTIVE + CONT_SPACE) // pitch
+    run = count * pitch - CONT_SPACE
+    start = (length - run - 2 * CONT_ACTIVE) // (2 * GRID) * GRID + CONT_ACTIVE
+    return start, start + run
+
+
+def check_contacts(canvas, kind, metal, left, bottom, right, top):
+    """Stops the run unless a placed tap's contacts under its Metal1 span exactly the expected box."""
+    layer = canvas.layers["Cont"]
+    found = (pya.Region(canvas.cell.begin_shapes_rec_overlapping(layer, metal)) & pya.Region(metal)).bbox()
+    if found != pya.Box(left, bottom, right, top):
+        raise RuntimeError(f"the {kind} PCell put its contacts at {found}, not at {pya.Box(left, bottom, right, top)}")
+
+
+def spread(total, parts):
+    """total split into parts on the grid, the larger parts last."""
+    base = total // parts // GRID * GRID
+    extra = (total - base * parts) // GRID
+    return [base + (GRID if index >= parts - extra else 0) for index in range(parts)]
+
+
+def corner_plan(low, high):
+    """Side contacts and bridge rows between the bars' inner contact edges low and high: the side's
+    contact count, the two gaps beside its run and the rows in each, with the smallest largest gap."""
+    pitch = CONT + CONT_SPACE
+    most = (high - low - 2 * CONT_ARRAY_SPACE + CONT_SPACE) // pitch
+    best = None
+    for count in range(max(1, most - 2), most + 1):
+        gaps = spread(high - low - (count * pitch - CONT_SPACE), 2)
+        for rows in range(4):
+            spaces = [spread(gap - rows * CONT, rows + 1) for gap in gaps]
+            widest = max(max(parts) for parts in spaces)
+            if min(min(parts) for parts in spaces) < CONT_ARRAY_SPACE or widest > pitch:
+                continue
+            if best is None or (widest, rows) < best[0]:
+                best = ((widest, rows), count, gaps, spaces)
+    if best is None:
+        raise RuntimeError(f"no contact plan for a ring side with {high - low} nm between its bars' contacts")
+    return best[1:]
+
+
 def ring(canvas, kind, outer):
-    """A closed ring of taps in the box outer, its sides set between the top and bottom bars."""
+    """A closed ring of taps in the box outer, its sides set between the top and bottom bars.
+    Each corner bridge carries rows of contacts of its own, and the side taps are sized so that no
+    gap between contact rows is over one pitch or under the array space (Cnt.b1)."""
     left, bottom, right, top = outer.left, outer.bottom, outer.right, outer.top
     lower = tap(canvas, kind, left, bottom, right - left, RING_WIDTH)
     upper = tap(canvas, kind, left, top - RING_WIDTH, right - left, RING_WIDTH)
-    side_bottom = bottom + RING_WIDTH + RING_CORNER
-    side_top = top - RING_WIDTH - RING_CORNER
+    # A bar's rows and a side's columns lie alike across the ring's width.
+    across_start, across_end = tap_contacts(RING_WIDTH)
+    columns = list(range(across_start, across_end, CONT + CONT_SPACE))
+    low, high = bottom + across_end, top - RING_WIDTH + across_start
+    for bar, edge in ((lower, bottom), (upper, top - RING_WIDTH)):
+        check_contacts(canvas, kind, bar, bar.left, edge + across_start, bar.right, edge + across_end)
+    count, gaps, spaces = corner_plan(low, high)
+
+    # Side taps whose contact run fills them end to end
+    length = count * (CONT + CONT_SPACE) - CONT_SPACE + 2 * CONT_ACTIVE
+    side_bottom = low + gaps[0] - CONT_ACTIVE
+    side_top = side_bottom + length
     for x in (left, right - RING_WIDTH):
-        side = tap(canvas, kind, x, side_bottom, RING_WIDTH, side_top - side_bottom)
-        # Corners bridged with plain active and metal: abutted taps would put contacts too close.
-        corners = ((bottom + RING_WIDTH, side_bottom, lower.top, side.bottom), (side_top, top - RING_WIDTH, side.top, upper.bottom))
-        for low, high, metal_low, metal_high in corners:
-            canvas.box("Activ", x, low - 10, x + RING_WIDTH, high + 10)
+        side = tap(canvas, kind, x, side_bottom, RING_WIDTH, length)
+        check_contacts(canvas, kind, side, x + across_start, side_bottom + CONT_ACTIVE, x + across_end, side_top - CONT_ACTIVE)
+
+        # Corner bridges and their contact rows
+        corners = ((bottom + RING_WIDTH, side_bottom, lower.top, side.bottom, low, spaces[0]),
+                   (side_top, top - RING_WIDTH, side.top, upper.bottom, side_top - CONT_ACTIVE, spaces[1]))
+        for bridge_low, bridge_high, metal_low, metal_high, edge, parts in corners:
+            canvas.box("Activ", x, bridge_low - 10, x + RING_WIDTH, bridge_high + 10)
             canvas.box("Metal1", side.left, metal_low - 10, side.right, metal_high + 10)
             if kind == "ptap1":
-                canvas.box("pSD", x - 30, low - 40, x + RING_WIDTH + 30, high + 40)
+                canvas.box("pSD", x - 30, bridge_low - 40, x + RING_WIDTH + 30, bridge_high + 40)
             else:
-                canvas.box("nBuLay", x - WELL_MARGIN, low, x + RING_WIDTH + WELL_MARGIN, high)
+                canvas.box("nBuLay", x - WELL_MARGIN, bridge_low, x + RING_WIDTH + WELL_MARGIN, bridge_high)
+            y = edge
+            for part in parts[:-1]:
+                y += part
+                for column in columns:
+                    canvas.box("Cont", x + column, y, x + column + CONT, y + CONT)
+                y += CONT
     return lower
 
 
