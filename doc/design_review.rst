@@ -15,8 +15,8 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R1
      - The Miller capacitor cut to a quarter keeps 68 to 77 degrees in the amplify phase, so a bench that looks only at that phase passes it. The reset phase (beta near 1 through the reset switch, Cc on the output) is the tight loop.
      - serious
-     - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. The folded-cascode OTA is compensated for the reset phase: 63.2, 63.0 and 60.5 degrees at tt, ss_hot and ff_cold on the extracted layout (``doc/sizing.md``). The first cut read 24 degrees in the reset phase with the capacitor at a quarter; the folded stage has not been run with that fault yet.
-     - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; the planted fault miller_quarter is not yet built
+     - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. ``habsize size`` compensates the OTA for the reset phase: 66.7, 67.3 and 64.3 degrees at tt, ss_hot and ff_cold on the extracted layout (``doc/sizing.md``). With the Miller capacitor cut to a quarter the reset margin falls to 3.5 degrees at ff_cold while the amplify phase keeps up to 70.5 degrees, so the reset phase carries the catch, as the plan expected.
+     - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; fault miller_quarter (``tests/faults/miller_quarter.patch``), caught by spec:phase_margin
    * - R2
      - The loop runs through Cf inside the extracted readout, so a plain deck cannot cut it for Tian's probe.
      - serious
@@ -30,7 +30,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R4
      - The gain budget counted only the finite loop gain; switches, the bottom plate of Cc and a low OTA gain add up to -2 %.
      - serious
-     - Cc's bottom plate on the OTA output, Ch's on vss, 5 fF shunt budget on X and the output. The OTA now has a folded-cascode first stage and reaches 70.3 dB at ss_hot at the gain bench's slope points (rows F1 and F2 below).
+     - Cc's bottom plate on the OTA output, Ch's on vss, 5 fF shunt budget on X and the output. The OTA now has a folded-cascode first stage and reaches 71.0 dB at ss_hot at the gain bench's slope points after extraction (rows F1 and F2 below).
      - loop bench prints ``ota_gain_db`` at 0.425 V and 0.675 V and ``ota_gain_end_db`` at 0.3 V and 0.8 V; gain bench and extraction figures not yet covered
    * - R5
      - The output held its CDS value for only 100 ns a cycle.
@@ -60,8 +60,8 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R10
      - ngspice drops ``option temp`` at the ``reset`` that ``alterparam`` needs, with no message.
      - minor
-     - charac runs one process for each corner and temperature with ``.temp``. The loop bench sets no temperature itself; signoff writes ``.temp`` for each corner, and the bench uses ``alter`` on sources only, with no ``reset``.
-     - charac test not yet covered
+     - charac runs one process for each corner and temperature with ``.temp`` and no ``reset``, and checks the temperature that ngspice reports back. The loop bench sets neither temperature nor supply itself; signoff writes ``.temp`` and vdd for each corner, and the bench uses ``alter`` on sources only.
+     - ``tests/charac.test``: hot-cold (ss at 85 C and -40 C differ by more than ten times in current at 0.3 V), temperature-dropped (a run reported at another temperature is an error)
    * - R11
      - Table V's rounded rows sum to 71.5 uV, not the memo's 71 uV, and the op-amp terms recompute to 28.6, 36.0 and 21.3 uV.
      - minor
@@ -70,7 +70,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R12
      - The closed-loop time constant was 12.6 ns, not 20 ns; a 40/1 um stage-2 load has 0.255 V of saturation voltage at ss_hot; an L = 0.5 um pair has its 1/f corner near 690 kHz.
      - minor
-     - The stage-2 load (25/0.7 um units) saturates at 0.139 V at ss_hot with the output at 0.8 V. The pair is 40/1 um a side; its 1/f corner with the sinks is above 1 MHz (``doc/sizing.md``), so the 1/f stretch row is expected to miss.
+     - The stage-2 load (25/0.7 um units) saturates at 0.139 V at ss_hot with the output at 0.8 V, and ``habsize size`` estimates the same. The pair is 39.7/1 um a side; its 1/f corner with the sinks is above 1 MHz (``doc/sizing.md``), so the 1/f stretch row is expected to miss.
      - ``tests/ota.test`` (load headroom at ss_hot, with a narrower bias diode just past 0.15 V); ``tests/noise.test``; noise bench not yet covered
    * - R13
      - cds_noise dominates CI time.
@@ -121,32 +121,40 @@ The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-
    * - F1
      - The gain budget adds to 0.98 % at 66 dB, and the gain was measured only at the ends of the output range.
      - serious
-     - The loop bench runs the amplify phase at 0.3, 0.425, 0.675 and 0.8 V out through a 10 Mohm DC path, and prints the gain at the slope points as ``ota_gain_db``: at least 73.0, 70.3 and 75.8 dB at tt, ss_hot and ff_cold, and 70.3 dB on the schematic at ff, 85 C, 1.08 V.
+     - The loop bench runs the amplify phase at 0.3, 0.425, 0.675 and 0.8 V out through a 10 Mohm DC path, and prints the gain at the slope points as ``ota_gain_db``: at least 73.7, 71.0 and 76.4 dB at tt, ss_hot and ff_cold after extraction, and 70.9 dB on the schematic at ff, 85 C, 1.08 V.
      - ``signoff run`` (ota_dc_gain row, on the extracted layout); ``tests/loop.test`` (output levels within 10 mV, the ff, 85 C case)
    * - F2
      - The sink and cascode stack hangs from the stage-2 gate, so at ff, 85 C, 1.08 V its headroom is gone.
      - serious
-     - Stage 2 narrowed to 20 um of gate to raise v1, sinks at L = 2 um. Every device keeps 50 mV at ss_hot, ff_cold and ss at -40 C. At ff, 85 C, 1.08 V the NMOS cascodes keep 3 mV at 0.8 V out, the PMOS cascodes 48 mV and the reference diode 24 mV. The gain there still meets 70 dB at the slope points. The limit is the NMOS threshold, as ``doc/sizing.md`` explains.
+     - Stage 2 at gm/ID 7.6 and 25.3 um of gate, sinks at L = 3 um, and cascode bias diodes sized by ``habsize size`` with each cascode's body effect. Every device keeps 50 mV at ss_hot, ff_cold and ss at -40 C. At ff, 85 C, 1.08 V the NMOS cascodes keep nothing at 0.8 V out, the PMOS cascodes 44 mV and the reference diode 19 mV. The gain there still meets 70 dB at the slope points. The limit is the NMOS threshold, as ``doc/sizing.md`` explains.
      - ``tests/headroom.test`` at four cases and both output levels, a listed miss in ``tests/misses``; ``tests/loop.test`` (ff, 85 C gain)
    * - F3
      - At 6.0 MHz of amplify crossover, 0.1 % settling takes 193 ns to 195 ns after extraction, against 200 ns.
      - minor
-     - Not met: 5.50 MHz at ss_hot. More crossover costs reset margin or current (``doc/sizing.md``). The reason of the settling row in ``signoff/pending`` names it.
+     - Not met: 5.25 MHz at ss_hot after extraction. ``habsize size`` puts the reset margins first and gives the crossover what is left within 300 uA (``doc/sizing.md``). The reason of the settling row in ``signoff/pending`` names it.
      - loop bench ``ugf_mhz``; settle bench not yet covered
    * - F4
      - The sinks and mirror raise the white noise by about 1.9, and their 1/f was left out.
      - minor
-     - .noise on the OTA at tt: 34.1 nV/sqrt(Hz) at 1 MHz, of which 23.7 nV/sqrt(Hz) is channel thermal noise, against 23.7 nV/sqrt(Hz) from 8kT(2/3)/gm1 x (1 + gm_sink/gm1 + gm_mirror/gm1) with the kit's PMOS thermal factor; 616 nV/sqrt(Hz) at 1 kHz. gm_sink/gm1 is 3.2.
+     - .noise on the OTA at tt: 34.6 nV/sqrt(Hz) at 1 MHz, of which 24.1 nV/sqrt(Hz) is channel thermal noise, against 24.1 nV/sqrt(Hz) from 8kT(2/3)/gm1 x (1 + gm_sink/gm1 + gm_mirror/gm1) with the kit's PMOS thermal factor; 623 nV/sqrt(Hz) at 1 kHz. gm_sink/gm1 is 3.2.
      - ``tests/noise.test``; noise bench not yet covered
    * - F5
      - A tail of three units has no headroom at ss_hot.
      - minor
-     - Five units, fed from a PMOS diode at a lower density than the first cut; 146 mV of headroom at ss_hot.
+     - Five units, fed from a PMOS diode at a lower density than the first cut; 147 mV of headroom at ss_hot.
      - ``tests/headroom.test``
    * - F6
      - With sinks equal to the tail, a reset at 0.8 V out starves one cascode branch.
      - minor
-     - The sinks carry 1.22 to 1.32 times the tail over tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C. The mirrored bias branch MNB2 is cascoded from vcn, so the tail follows the sinks over the corners.
+     - The spec sets the sinks at 1.3 times the tail, because they lose about 7 % against their mirror ratio at their lower VDS. They carry 1.26 to 1.36 times the tail over tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C. The mirrored bias branch MNB2 is cascoded from vcn, so the tail follows the sinks over the corners.
      - ``tests/fold.test``; reset transient of the settle bench, not yet covered
 
 The review could not judge the bias start-up from the plan. ``tests/startup.test`` ramps the supply from 0 V to 1.08 V (ss_hot) and to 1.32 V (ff_cold) in 1 us with every node at 0 V, and the sink, cascode and load gates end within 3 mV of the operating point. A copy with the vcn branch left unfed ends with vcn under 130 mV and fails the same comparison.
+
+Found while sizing with habsize
+-------------------------------
+
+Two traps turned up while the tool's estimates were set beside the loop bench; neither came from a review.
+
+- The loop bench set ``.param vdd=1.2`` itself. ngspice keeps the last definition of a parameter, so this line overrode the supply that sign-off writes for each corner, and every loop figure at ss_hot and ff_cold before this sizing was taken at 1.2 V. It was found by reading the deck that sign-off runs. The bench now sets neither supply nor temperature, and ``habsize::bench::loop_deck`` refuses a bench that does.
+- PSP's ``cgg`` leaves out the overlap capacitances, a third of the gate capacitance at L = 0.13 um. The tables add them, and ``tests/charac.test`` (gate-capacitance) holds the sum to an AC run.

@@ -144,6 +144,20 @@ proc loop_bench {folder netlist {corner tt}} {
     habsize::bench::loop [file join $root bench loop.sp] $folder $netlist $bench_params $corner
 }
 
+# Estimates of habsize size and its loop-bench figures, as the build wrote them
+proc size_estimates {} {
+    global root
+    set path [file join $root build design readout_ota.estimates]
+    if {![file readable $path]} {
+        error "$path not found; make netlists writes it"
+    }
+    set text [join [lsearch -all -inline -not -regexp [split [read_text $path] \n] {^#}] \n]
+    if {[catch {dict size $text}] || ![dict exists $text estimates] || ![dict exists $text figures]} {
+        error "$path is not a dict of estimates and figures"
+    }
+    return $text
+}
+
 # Operating point of an OTA netlist at a corner, output at vref plus offset
 proc ota_op {folder netlist corner offset} {
     set load {}

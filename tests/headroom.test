@@ -157,6 +157,26 @@ test headroom-design {every device group keeps 50 mV of VDS - VDSAT at out 0.3 V
 # diode is compared at ss_hot with the output at 0.3 V, where it runs deepest
 # in strong inversion; at -40 C its gm/ID is above 8 /V. Within 30 % a factor
 # of 2 either way lands far outside.
+# The sizing's headroom estimate of each group against this bench at ss_hot,
+# the lesser of the two output levels; the groups further apart than 40 mV
+test estimate-headroom {habsize size's headroom estimates lie within 40 mV of the bench at ss_hot} -body {
+    if {[lindex $headroom_corners 0] ne "ss_hot"} {
+        error "the first headroom corner is [lindex $headroom_corners 0], not ss_hot"
+    }
+    set estimates [dict get [size_estimates] estimates ss_hot headroom]
+    set figures [headroom_runs]
+    set apart {}
+    foreach group {pair tail sink casc_n mirror casc_p stage2 load2} {
+        set measured [tcl::mathfunc::min {*}[lrange [dict get $figures headroom_${group}_v] 0 1]]
+        set estimate [number $group [dict get $estimates $group]]
+        puts "estimate-headroom $group: [format %.0f [expr {$estimate * 1e3}]] mV against [format %.0f [expr {$measured * 1e3}]] mV"
+        if {abs($estimate - $measured) > 0.04} {
+            lappend apart $group
+        }
+    }
+    set apart
+} -result {}
+
 test vdsat-gm-id {VDSAT of the NMOS cascode bias diode matches 2/(gm/ID) within 30 % at ss_hot} -body {
     set figures [headroom_runs]
     if {[lindex $headroom_corners 0] ne "ss_hot"} {

@@ -16,6 +16,39 @@ proc design_loop {} {
     return $design_figures
 }
 
+# The committed bench with one line replaced, for the deck writer's checks
+proc bench_variant {name pattern line} {
+    global root work
+    set text [read_text [file join $root bench loop.sp]]
+    if {[regsub -line $pattern $text $line text] != 1} {
+        error "bench/loop.sp has no single line like '$pattern'"
+    }
+    set path [file join $work $name.sp]
+    write_text $path $text
+    return $path
+}
+
+test deck-own-supply {a bench that sets its own supply is refused, since sign-off sets it} -body {
+    set bench [bench_variant own_vdd {^\.include \.\./design/readout_bench\.spice$} \
+        ".include ../design/readout_bench.spice\n.param vdd=1.2"]
+    habsize::bench::loop_deck $bench $design_netlist $bench_params ss_hot
+} -returnCodes error -match glob -result {bench *own_vdd.sp sets its own supply or temperature, which sign-off sets}
+
+test deck-corner-supply {the deck at ss_hot runs at 1.08 V and 85 C} -body {
+    set deck [habsize::bench::loop_deck [file join $root bench loop.sp] $design_netlist $bench_params ss_hot]
+    list [regexp -line {^\.param vdd=1\.08$} $deck] [regexp -line {^\.temp 85$} $deck] \
+        [regexp -line {^\.lib cornerMOSlv\.lib mos_ss$} $deck]
+} -result {1 1 1}
+
+test deck-no-params {a bench without the bench-parameter include is refused} -body {
+    set bench [bench_variant no_params {^\.include \.\./design/readout_bench\.spice$} "* none"]
+    habsize::bench::loop_deck $bench $design_netlist $bench_params tt
+} -returnCodes error -match glob -result {the loop bench has no single line like *readout_bench*}
+
+test deck-corner-unknown {an unknown corner is refused} -body {
+    habsize::bench::loop_deck [file join $root bench loop.sp] $design_netlist $bench_params no_such_corner
+} -returnCodes error -result {no corner 'no_such_corner'}
+
 test ideal-ugf {amplify crossover of an ideal integrator is beta gm / 2 pi Cm} -body {
     set hand [expr {$beta_ideal * 250e-6 / (2 * $pi * 0.7e-12) / 1e6}]
     set measured [lindex [dict get $ideal ugf_mhz] 0]

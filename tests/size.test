@@ -163,23 +163,10 @@ test cmim-side {a 500 fF MIM capacitor against the kit's area and edge values by
 # The sizing's estimates against the loop bench and an operating point on
 # the sized netlist. The build writes them; a missing file fails.
 
-proc size_figures {} {
-    global root
-    set path [file join $root build design readout_ota.estimates]
-    if {![file readable $path]} {
-        error "$path not found; make netlists writes it"
-    }
-    set text [join [lsearch -all -inline -not -regexp [split [read_text $path] \n] {^#}] \n]
-    if {[catch {dict size $text}] || ![dict exists $text estimates] || ![dict exists $text figures]} {
-        error "$path is not a dict of estimates and figures"
-    }
-    return $text
-}
-
 # The corners where estimate and bench lie further apart than limit, as a
 # fraction of the bench figure or in the figure's own unit
 proc estimate_misses {key bench limit kind} {
-    set figures [size_figures]
+    set figures [size_estimates]
     set misses {}
     foreach corner {tt ss_hot ff_cold ff_hot} {
         set estimate [number $key [dict get $figures estimates $corner $key]]
@@ -217,7 +204,7 @@ test estimate-gain {the DC gain estimate lies within 6 dB, a factor of 2, of the
 
 test estimate-supply {the supply estimate at ff_cold lies within 5 % of an operating point} -body {
     global root work
-    set estimate [dict get [size_figures] estimates supply]
+    set estimate [dict get [size_estimates] estimates supply]
     set op [ota_op [file join $work supply] [file join $root build design readout_ota.spice] ff_cold 0]
     set measured [dict get $op supply_a]
     puts "estimate supply ff_cold: [format %.1f [expr {$estimate * 1e6}]] uA against [format %.1f [expr {$measured * 1e6}]] uA"
@@ -226,7 +213,7 @@ test estimate-supply {the supply estimate at ff_cold lies within 5 % of an opera
 
 test estimate-load-vdsat {the stage-2 load VDSAT estimate at ss_hot lies within 10 % of an operating point} -body {
     global root work
-    set estimate [dict get [size_figures] estimates ss_hot load2_vdsat]
+    set estimate [dict get [size_estimates] estimates ss_hot load2_vdsat]
     set op [ota_op [file join $work vdsat] [file join $root build design readout_ota.spice] ss_hot 0.5]
     set measured [tcl::mathfunc::max {*}[dict get $op load2_vdsat_v]]
     puts "estimate load2 VDSAT ss_hot: [format %.4f $estimate] V against [format %.4f $measured] V"

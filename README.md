@@ -2,7 +2,7 @@
 
 habsize is a Tcl sizing tool for analog blocks on the IHP SG13G2 kit. It runs ngspice 45 on the kit's models and writes netlists and sizes that the layout script reads. We prove it on a two-channel charge-integrating readout at 1.2 V: each channel is a two-stage OTA with a MIM feedback capacitor and a reset switch, followed by a coupling capacitor, a clamp and a correlated double sampler. The readout is sized, drawn with the kit's PCells, extracted and signed off from this repository.
 
-The first cell is the OTA, `readout_ota`, a two-stage Miller amplifier with a folded-cascode first stage and a PMOS input pair. Its sizes live in `design/readout_ota.sizes.json`, from which `bin/habsize netlist ota` writes `design/readout_ota.spice` and `layout/readout.py` draws the layout with the helpers in `layout/draw.py`. The loop bench `bench/loop.sp` measures its loop gain by Tian's probe in the channel's amplify phase, at four output levels, and in its reset phase. `doc/sizing.md` gives the sizes and the figures. The channel, the two-channel readout, the phase sequencer and the other benches follow in later issues.
+The first cell is the OTA, `readout_ota`, a two-stage Miller amplifier with a folded-cascode first stage and a PMOS input pair. `bin/habsize charac` writes gm/ID tables of the kit's devices, and `bin/habsize size ota -spec specs/readout.tcl` sizes the OTA from them and the design choices in the spec. It writes `design/readout_ota.sizes.json`, the netlist `design/readout_ota.spice` and the channel's bench parameters `design/readout_bench.spice`, and `layout/readout.py` draws the layout from the sizes with the helpers in `layout/draw.py`. The loop bench `bench/loop.sp` measures the loop gain by Tian's probe in the channel's amplify phase, at four output levels, and in its reset phase. `doc/sizing.md` gives the sizing method, the sizes and the figures. The channel, the two-channel readout, the phase sequencer and the other benches follow in later issues.
 
 ## Commands
 
@@ -10,16 +10,21 @@ On a machine of the project's kind (Debian 13 with ngspice 45, KLayout, Tcl 8.6 
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlist and layout of the readout from source under `build/` and signs it off |
+| `make` | builds the device tables, sizes the OTA, draws its layout under `build/` and signs it off |
 | `make test` | builds the same, runs the tests in `tests/` and the whole sign-off, and ends with a line `N passed, N failed` |
+| `bin/habsize charac -dev "sg13_lv_nmos sg13_lv_pmos" -L "0.13 0.5 1 2" -corners "tt ss ff"` | one ngspice run per device, process and temperature; gm/ID, ID/W, gm/gds, fT, capacitance and 1/f tables as CSV in `build/charac/` (`-temps`, `-vds`, `-vsb`, `-w`, `-out` to change the sweep) |
+| `bin/habsize size ota -spec specs/readout.tcl -check` | sizes the OTA into `build/design/` and prints its estimates beside the loop bench at four corners |
+| `klayout -zz -r layout/guard_ring.py -rd gds=build/gds/readout_ota.gds -rd cell=readout_ota` | checks that closed, contacted N-well and substrate rings enclose the input pair |
 
-The tests include the OTA's bias start-up from a supply ramp, the VDS - VDSAT headroom of every device group at four corner cases, its input-referred noise against a hand value, and the loop bench at ff, 85 C, 1.08 V, which sign-off does not run. A test that fails on the design as it stands is listed with its reason in `tests/misses`. It still runs, it is reported as a listed miss, and it does not count as a failure; a listed test that passes counts as one, so that the list stays true.
+The tests include the tables against single ngspice operating points, the sizing's estimates against the loop bench, the guard-ring check on small layouts, the OTA's bias start-up from a supply ramp, the VDS - VDSAT headroom of every device group at four corner cases, its input-referred noise against a hand value, and the loop bench at ff, 85 C, 1.08 V, which sign-off does not run. A test that fails on the design as it stands is listed with its reason in `tests/misses`. It still runs, it is reported as a listed miss, and it does not count as a failure; a listed test that passes counts as one, so that the list stays true.
 
 `bash .ci/run` is what CI runs. It installs the Debian packages it needs when they are missing (make, tcl, tcllib, rsync, patch), runs `make test` and prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` tool on the PATH. `signoff run signoff/readout.toml` judges the layouts (the kit's DRC, LVS and extraction) and simulates every row of the specification on the extracted netlists at the corners tt, ss_hot and ff_cold. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not built or not met yet, and it is printed by CI.
+
+Sign-off also holds the committed sizes, netlist and bench parameters equal to the ones the build writes, and plants the faults of `tests/faults` in a copy of the project: the Miller capacitor cut to a quarter must fail the phase-margin row.
 
 `signoff/readout.limits.toml` is the locked specification and must stay an exact copy of the locked file.
 
@@ -28,10 +33,11 @@ The project needs the `signoff` tool on the PATH. `signoff run signoff/readout.t
 | Folder | Contents |
 |---|---|
 | bin, lib/habsize | the tool |
-| design | SPICE netlists and the sizes file; `design/sweeps` holds the gm/ID sweep of the first cut |
-| layout | the KLayout script of the cells and its drawing helpers |
+| specs | sizing specifications |
+| design | the OTA netlist, sizes and bench parameters that `habsize size` writes; `design/sweeps` holds the gm/ID sweep of the first cut |
+| layout | the KLayout script of the cells, its drawing helpers and the guard-ring check |
 | bench | ngspice decks |
 | signoff | configuration, locked limits, pending list |
 | doc | design review and reports |
-| tests | tcltest files; `cases/` holds our own inputs, `fixtures/` files from elsewhere; `misses` lists the tests that fail on the design |
+| tests | tcltest files; `cases/` holds our own inputs, `fixtures/` files from elsewhere, `faults/` the planted faults; `misses` lists the tests that fail on the design |
 
