@@ -153,7 +153,7 @@ test margin-no-crossover {a loop gain below one everywhere is an error} -body {
     habsize::size::margin {habsize::size::response {gain 0.5 pole 1000}}
 } -returnCodes error -match glob -result {the estimated loop gain does not cross unity*}
 
-test cmim-side {a 500 fF MIM capacitor against the kit's area and edge values by hand} -body {
+test cmim-side {a 500 fF MIM capacitor against the quadratic in the kit's area and edge values} -body {
     set values [habsize::size::kit_values ihp-sg13g2]
     # hand: 1.5e-15 s^2 + 4 * 40e-18 s = 500e-15 gives s = 18.205 um; 18.2 um holds 499.8 fF
     lassign [habsize::size::cmim_side $values 500e-15] side value
