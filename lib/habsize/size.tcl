@@ -153,14 +153,6 @@ proc habsize::size::supply {spec case} {
     dict get $spec [dict get $cases $case supply]
 }
 
-proc habsize::size::parallel {args} {
-    set sum 0.0
-    foreach value $args {
-        set sum [expr {$sum + 1.0 / $value}]
-    }
-    expr {1.0 / $sum}
-}
-
 # Small-signal and bias values of one device group at a case, from its
 # current density: gm, gds, gate, gate-drain and drain-junction
 # capacitance, VGS, VDSAT
@@ -523,12 +515,6 @@ proc habsize::size::switch_resistance {spec tables case} {
     expr {$overdrive / (2 * $density * [dict get $switch w])}
 }
 
-# Width of a device group carrying current at the gm/ID of its entry
-proc habsize::size::width_for {tables kind l gm_id current {vsb 0}} {
-    variable design_case
-    expr {$current / [look $tables $design_case $kind $l gm_id_per_v $gm_id id_a_per_um $vsb]}
-}
-
 # Width of a device group carrying current with the given VGS
 proc habsize::size::width_at_vgs {tables kind l vgs current} {
     variable design_case
@@ -622,12 +608,6 @@ proc habsize::size::groups {spec tables gm1 current2} {
     set l_mc [{*}$entry $devices bias_mc l]
     {*}$add result bias_mc $l_mc [expr {$branch / [{*}$density $tables nmos $devices bias_mc $reference]}] $branch
     return $result
-}
-
-proc habsize::size::device_value {tables kind group column {vsb 0}} {
-    variable design_case
-    dict with group {}
-    look $tables $design_case $kind $l id_a_per_um [expr {$current / $width}] $column $vsb
 }
 
 # Units and fingers from the spec, widths snapped so that every finger lies
