@@ -128,6 +128,41 @@ test spec-off-grid {a length off the 10 nm grid is an error} -body {
     habsize::spec::read [spec_variant grid {^    stage2  \{.*\}$} "    stage2  \{gm_id 7.2 l 1.005 ng 2 units 4\}"]
 } -returnCodes error -match glob -result {spec *grid.tcl: device stage2 l 1.005 is off the 10 nm grid}
 
+# The command
+
+proc size_run {args} {
+    global root
+    set status 0
+    if {[catch {exec tclsh [file join $root bin habsize] size {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    list $status [string trim $output]
+}
+
+test command-usage {size without a block prints the usage and exits 2} -body {
+    lassign [size_run] status output
+    list $status [string match "usage: *habsize size ota -spec FILE*" $output]
+} -result {2 1}
+
+test command-no-spec {size ota without -spec prints the usage} -body {
+    lindex [size_run ota] 0
+} -result 2
+
+test command-missing-spec {a missing spec stops the command with its name} -body {
+    size_run ota -spec [file join $work no_such_spec.tcl] -out [file join $work out]
+} -match glob -result {1 {habsize: spec *no_such_spec.tcl: not found}}
+
+test command-missing-tables {a folder without tables stops the command and names charac} -body {
+    size_run ota -spec $spec_file -tables [file join $work no_tables] -out [file join $work out]
+} -match glob -result {1 {habsize: table *no_tables/sg13_lv_*.csv: not found; run habsize charac first}}
+
+test command-writes-nothing {a failed run leaves no file in its output folder} -body {
+    file delete -force [file join $work out]
+    size_run ota -spec $spec_file -tables [file join $work no_tables] -out [file join $work out]
+    file exists [file join $work out]
+} -result 0
+
 # Loop estimate against hand values
 
 test margin-one-pole {one pole: crossover at A0 times the pole, 90 deg and a little} -body {

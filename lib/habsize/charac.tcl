@@ -244,6 +244,7 @@ proc habsize::charac::deck {device process temp lengths width vds {vsb 0}} {
     set lines [list "* habsize charac: $device, mos_$process, $temp C, VDS $vds V, VSB $vsb V, W $width um" \
         ".lib cornerMOSlv.lib mos_$process" \
         ".temp $temp" \
+        ".option seed=1" \
         "vg g 0 0" \
         "vb b 0 [expr {-$sign * $vsb}]"]
     set index 0
