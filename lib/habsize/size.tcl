@@ -1,14 +1,10 @@
 # gm/ID sizing of readout_ota from the device tables
 
 namespace eval habsize::size {
-    # process, temperature, supply (nominal, min or max) and MIM corner of
-    # each case; the first three are the sign-off corners
+    # The spec's supply (nominal, min or max) of each case; process,
+    # temperature and MIM corner are the loop bench's corners of that name
     variable cases {
-        tt      {process tt temp 27 supply vdd cap cap_typ}
-        ss_hot  {process ss temp 85 supply vdd_min cap cap_wcs}
-        ff_cold {process ff temp -40 supply vdd_max cap cap_bcs}
-        ss_cold {process ss temp -40 supply vdd_min cap cap_typ}
-        ff_hot  {process ff temp 85 supply vdd_min cap cap_typ}
+        tt vdd  ss_hot vdd_min  ff_cold vdd_max  ss_cold vdd_min  ff_hot vdd_min
     }
     variable design_case ss_hot
     # source-bulk voltages of the tables; cascodes and the pair sit between them
@@ -108,14 +104,20 @@ proc habsize::size::drain_factor {kit_values ng} {
     expr {$area / $z1}
 }
 
+# Process, temperature and MIM section of a case
+proc habsize::size::corner {case} {
+    set values [dict get $habsize::bench::corners $case]
+    list [string range [dict get $values mos] 4 end] [dict get $values temp] [dict get $values cap]
+}
+
 # Tables of the cases and body biases, read once
 proc habsize::size::load_tables {folder} {
     variable cases
     variable models
     variable body_biases
     set tables [dict create]
-    dict for {case values} $cases {
-        dict with values {}
+    foreach case [dict keys $cases] {
+        lassign [corner $case] process temp
         dict for {kind model} $models {
             foreach vsb $body_biases {
                 set name ${model}_${process}_${temp}
@@ -150,7 +152,7 @@ proc habsize::size::look {tables case kind l key value column {vsb 0}} {
 
 proc habsize::size::supply {spec case} {
     variable cases
-    dict get $spec [dict get $cases $case supply]
+    dict get $spec [dict get $cases $case]
 }
 
 # Small-signal and bias values of one device group at a case, from its
@@ -637,9 +639,9 @@ proc habsize::size::ota {spec tables kit_values source} {
     set crossover [dict get $spec crossover]
     set ron [dict create]
     set scale [dict create]
-    dict for {case values} $habsize::size::cases {
+    foreach case [dict keys $habsize::size::cases] {
         dict set ron $case [switch_resistance $spec $tables $case]
-        set area [string map {cap_typ cmim_area cap_wcs cmim_area_wcs cap_bcs cmim_area_bcs} [dict get $values cap]]
+        set area [string map {cap_typ cmim_area cap_wcs cmim_area_wcs cap_bcs cmim_area_bcs} [lindex [corner $case] 2]]
         dict set scale $case [expr {[dict get $kit_values $area] / [dict get $kit_values cmim_area]}]
     }
     set drains [dict create]
