@@ -8,7 +8,9 @@ TCLSH ?= tclsh
 CELLS = readout_ota
 SPEC = specs/readout.tcl
 SIZES = build/design/readout_ota.sizes.json
-DESIGN = $(SIZES) build/design/readout_ota.spice build/design/readout_bench.spice build/design/readout_ota.estimates
+DESIGN = $(SIZES) build/design/readout_ota.spice build/design/readout_channel.sizes.json \
+	build/design/readout_channel.spice build/design/readout.spice build/design/readout_bench.spice \
+	build/design/readout_ota.estimates
 
 # Device tables at the five corner cases that the sizing reads, at the
 # lengths the spec uses and the source-bulk voltages of the cascodes and
@@ -22,7 +24,7 @@ TABLES = $(DEVICES:%=build/charac/%_tt_27.csv)
 
 all: signoff
 
-build: netlists gds
+build: netlists gds sequencer
 
 tables: $(TABLES)
 
@@ -60,3 +62,32 @@ unit:
 
 clean:
 	rm -rf build
+
+# Phase sequencer: the Verilator library that d_cosim loads, and the
+# stand-alone testbench under Icarus. Both can be pointed at a copy of the
+# source and another output folder.
+SEQUENCER_SRC ?= rtl/phase_sequencer.v
+SEQUENCER_TB ?= rtl/tb/phase_sequencer_tb.v
+SEQUENCER_OUT ?= build/sequencer
+VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+SEQUENCER_LIB = $(SEQUENCER_OUT)/$(basename $(notdir $(SEQUENCER_SRC))).so
+
+.PHONY: sequencer sequencer-test
+
+sequencer: $(SEQUENCER_LIB)
+
+# vlnggen ends with status 0 even when Verilator fails, so the old library
+# is removed first and the new one must exist afterwards
+$(SEQUENCER_LIB): $(SEQUENCER_SRC)
+	verilator --lint-only -Wall $<
+	@mkdir -p $(SEQUENCER_OUT)
+	rm -f $@
+	cd $(SEQUENCER_OUT) && ngspice -- $(VLNGGEN) $(abspath $<) < /dev/null
+	test -f $@
+
+sequencer-test:
+	@mkdir -p $(SEQUENCER_OUT)
+	iverilog -Wall -o $(SEQUENCER_OUT)/phase_sequencer_tb.vvp $(SEQUENCER_TB) $(SEQUENCER_SRC)
+	vvp -n $(SEQUENCER_OUT)/phase_sequencer_tb.vvp > $(SEQUENCER_OUT)/phase_sequencer_tb.log; \
+		status=$$?; cat $(SEQUENCER_OUT)/phase_sequencer_tb.log; \
+		test $$status -eq 0 && grep -qx PASS $(SEQUENCER_OUT)/phase_sequencer_tb.log

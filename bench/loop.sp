@@ -32,6 +32,7 @@ xcc x out cap_cmim w={cc_side} l={cc_side}
 xclamp x clampg vdc 0 sg13_lv_nmos w={clamp_w} l={clamp_l} ng=1
 xsample x sampleg hold 0 sg13_lv_nmos w={sample_w} l={sample_l} ng=1
 xch hold 0 cap_cmim w={ch_side} l={ch_side}
+cload hold 0 {load}
 
 * DC path for the amplify phase; vofs sets the output level above vref.
 * 10 Mohm keeps the gate leakage of the large pair from pulling the level off.

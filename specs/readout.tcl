@@ -8,6 +8,15 @@ set cf 500e-15
 set cc 1e-12
 set ch 0.5e-12
 
+# load on out1 and out2: the gate of a follower and its wiring, 0 to
+# load_max; the nominal part is counted in Ch
+set load 2.5e-15
+set load_max 5e-15
+
+# switch junctions and overlaps on X and the output, also taken off Ch
+# (the gain bench on the schematic reads about 7 fF)
+set shunt 7e-15
+
 # supplies, references, bias
 set vdd 1.2
 set vdd_min 1.08
@@ -17,11 +26,23 @@ set vdc 0.1
 set ibias 10e-6
 set branch 5e-6
 
+# The stage-2 loads of both channels hang on pbias, and an output step
+# kicks it through their gate-drain capacitance. The pbias diode branch of
+# the shared bias runs this many times the branch current, so that pbias
+# recovers within the settling time.
+set pbias_units 6
+
 # channel switches, um
 set switches {
     reset  {w 8 l 0.13}
     clamp  {w 2 l 0.13}
     sample {w 2 l 0.13}
+}
+
+# local inverter pair of each phase, um
+set inverters {
+    n {w 1 l 0.13}
+    p {w 2 l 0.13}
 }
 
 # targets: crossover and margins at ss_hot, margins at tt and ff_cold

@@ -851,14 +851,54 @@ proc habsize::size::estimates {spec tables design} {
     return $result
 }
 
-# Bench parameters of the channel around the OTA
+# Sizes of the channel around the OTA: switches with their half-size
+# dummies, phase inverters, and the capacitors at their nominal values; the
+# nominal output load and the switch capacitance on X and the output are
+# counted in Ch
+proc habsize::size::channel {spec kit_values source} {
+    set sizes [dict create format "habsize-sizes 1" kit [dict get $spec kit] \
+        cell readout_channel origin "written by habsize size from $source; edit the spec, not this file" \
+        pbias_units [dict get $spec pbias_units]]
+    set switches [dict get $spec switches]
+    foreach name {reset clamp sample} {
+        set w [dict get $switches $name w]
+        set l [dict get $switches $name l]
+        dict set sizes devices $name [dict create model sg13_lv_nmos w $w l $l ng 1 units 1]
+        if {$name ne "sample"} {
+            set half [format %.10g [expr {round($w * 50) / 100.0}]]
+            dict set sizes devices ${name}_dummy [dict create model sg13_lv_nmos w $half l $l ng 1 units 1]
+        }
+    }
+    foreach {name model} {n sg13_lv_nmos p sg13_lv_pmos} {
+        set inverter [dict get $spec inverters $name]
+        dict set sizes devices inv_$name [dict create model $model w [dict get $inverter w] \
+            l [dict get $inverter l] ng 1 units 1]
+    }
+    foreach name {cf cc ch} {
+        set value [dict get $spec $name]
+        if {$name eq "ch"} {
+            set value [expr {$value - [dict get $spec load] - [dict get $spec shunt]}]
+        }
+        lassign [cmim_side $kit_values $value] side
+        dict set sizes passives $name [dict create model cap_cmim w $side l $side]
+    }
+    return $sizes
+}
+
+# Bench parameters of the channel around the OTA: sides of the kit's MIM
+# capacitors, switch sizes, the output load and the nominal values from which
+# the benches take their ideal gain
 proc habsize::size::bench_text {spec kit_values source} {
-    set lines [list "* readout_ota bench parameters" \
+    set lines [list "* readout bench parameters" \
         "* written by habsize size from $source; edit the spec, not this file"]
     lappend lines ".param vref=[dict get $spec vref] vdc=[dict get $spec vdc] ibias=[format %.6g [dict get $spec ibias]]"
     set sides {}
     foreach name {csrc cf cc ch} {
-        lassign [cmim_side $kit_values [dict get $spec $name]] side
+        set value [dict get $spec $name]
+        if {$name eq "ch"} {
+            set value [expr {$value - [dict get $spec load] - [dict get $spec shunt]}]
+        }
+        lassign [cmim_side $kit_values $value] side
         lappend sides "${name}_side=${side}u"
     }
     lappend lines ".param [join $sides]"
@@ -867,5 +907,11 @@ proc habsize::size::bench_text {spec kit_values source} {
         lappend switches "${name}_w=[dict get $spec switches $name w]u" "${name}_l=[dict get $spec switches $name l]u"
     }
     lappend lines ".param [join $switches]"
+    set nominal {}
+    foreach name {csrc cf cc ch} {
+        lappend nominal "${name}_nominal=[format %.6g [dict get $spec $name]]"
+    }
+    lappend lines ".param [join $nominal]" \
+        ".param load=[format %.6g [dict get $spec load]] load_max=[format %.6g [dict get $spec load_max]]"
     return "[join $lines \n]\n"
 }

@@ -2,11 +2,18 @@
 package require json
 
 namespace eval habsize::sizes {
+    # device roles and passives of each cell's sizes file
     variable roles {
-        pair pair_dummy tail sink casc_n mirror casc_p stage2 load2
-        bias_n bias_m bias_mc bias_p bias_cn bias_cp
+        readout_ota {
+            pair pair_dummy tail sink casc_n mirror casc_p stage2 load2
+            bias_n bias_m bias_mc bias_p bias_cn bias_cp
+        }
+        readout_channel {reset reset_dummy clamp clamp_dummy sample inv_n inv_p}
     }
-    variable passives {cm rz}
+    variable passives {
+        readout_ota {cm rz}
+        readout_channel {cf cc ch}
+    }
     variable models {
         sg13_lv_nmos mos sg13_lv_pmos mos cap_cmim cmim rppd rppd
     }
@@ -57,10 +64,20 @@ proc habsize::sizes::check {path sizes} {
     variable models
 
     habsize::check_kit [need $path sizes kit]
+    set cell [need $path sizes cell]
+    if {![dict exists $roles $cell]} {
+        habsize::fail "sizes file $path: no sizes are known for cell '$cell'"
+    }
     set devices [need $path sizes devices]
     set parts [need $path sizes passives]
+    if {$cell eq "readout_channel"} {
+        set units [need $path sizes pbias_units]
+        if {![string is integer -strict $units] || $units < 1} {
+            habsize::fail "sizes file $path: pbias_units '$units' is not a whole number of at least 1"
+        }
+    }
 
-    foreach role $roles {
+    foreach role [dict get $roles $cell] {
         if {![dict exists $devices $role]} {
             habsize::fail "sizes file $path: device '$role' missing"
         }
@@ -96,7 +113,7 @@ proc habsize::sizes::check {path sizes} {
         }
     }
 
-    foreach part $passives {
+    foreach part [dict get $passives $cell] {
         if {![dict exists $parts $part]} {
             habsize::fail "sizes file $path: passive '$part' missing"
         }
@@ -131,6 +148,9 @@ proc habsize::sizes::text {sizes} {
         if {[dict exists $sizes $key]} {
             lappend lines "  \"$key\": [{*}$quote [dict get $sizes $key]],"
         }
+    }
+    if {[dict exists $sizes pbias_units]} {
+        lappend lines "  \"pbias_units\": [dict get $sizes pbias_units],"
     }
     foreach {section keys} {devices {model w l ng units} passives {model w l}} {
         lappend lines "  \"$section\": \{"

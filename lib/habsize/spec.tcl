@@ -4,9 +4,9 @@ namespace eval habsize::spec {
     # name and kind of every setting
     variable settings {
         kit word cell word
-        csrc farad cf farad cc farad ch farad
-        vdd volt vdd_min volt vdd_max volt vref volt vdc volt ibias ampere branch ampere
-        switches dict
+        csrc farad cf farad cc farad ch farad load farad load_max farad shunt farad
+        vdd volt vdd_min volt vdd_max volt vref volt vdc volt ibias ampere branch ampere pbias_units count
+        switches dict inverters dict
         crossover hertz pm_amplify degree pm_reset degree pm_others degree pm_guard degree gain_db decibel
         headroom volt load2_vdsat volt sink_ratio ratio supply ampere
         cm_ratio ratio rz_width length
@@ -33,6 +33,7 @@ namespace eval habsize::spec {
         bias_cp {l ng units}
     }
     variable switch_names {reset clamp sample}
+    variable inverter_names {n p}
 }
 
 proc habsize::spec::read {path} {
@@ -75,6 +76,7 @@ proc habsize::spec::check {path spec} {
     variable settings
     variable device_keys
     variable switch_names
+    variable inverter_names
 
     dict for {name kind} $settings {
         if {![dict exists $spec $name]} {
@@ -85,6 +87,11 @@ proc habsize::spec::check {path spec} {
             word {
                 if {![regexp {^[A-Za-z0-9_.-]+$} $value]} {
                     habsize::fail "spec $path: $name '$value' is not a name"
+                }
+            }
+            count {
+                if {![string is integer -strict $value] || $value < 1} {
+                    habsize::fail "spec $path: $name '$value' is not a whole number of at least 1"
                 }
             }
             dict {
@@ -138,16 +145,29 @@ proc habsize::spec::check {path spec} {
         }
     }
 
-    set switches [dict get $spec switches]
-    foreach name $switch_names {
-        if {![dict exists $switches $name]} {
-            habsize::fail "spec $path: switch '$name' missing"
-        }
-        foreach key {w l} {
-            if {![dict exists $switches $name $key]} {
-                habsize::fail "spec $path: switch $name has no '$key'"
+    foreach {setting names} [list switches $switch_names inverters $inverter_names] {
+        set entries [dict get $spec $setting]
+        set kind [string range $setting 0 end-1]
+        foreach name $names {
+            if {![dict exists $entries $name]} {
+                habsize::fail "spec $path: $kind '$name' missing"
             }
-            positive $path "switch $name $key" [dict get $switches $name $key]
+            foreach key {w l} {
+                if {[catch {dict exists [dict get $entries $name] $key} present] || !$present} {
+                    habsize::fail "spec $path: $kind $name has no '$key'"
+                }
+                set value [dict get $entries $name $key]
+                positive $path "$kind $name $key" $value
+                if {![habsize::sizes::on_grid $value]} {
+                    habsize::fail "spec $path: $kind $name $key $value is off the 10 nm grid"
+                }
+            }
         }
+    }
+    if {[dict get $spec load] > [dict get $spec load_max]} {
+        habsize::fail "spec $path: load [dict get $spec load] is above load_max"
+    }
+    if {[dict get $spec load] + [dict get $spec shunt] >= [dict get $spec ch]} {
+        habsize::fail "spec $path: load [dict get $spec load] leaves no hold capacitor"
     }
 }

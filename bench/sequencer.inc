@@ -1,0 +1,17 @@
+* Phase sequencer through d_cosim, with tick n beginning at the rising clock edge at (20 + 20 n) ns
+
+* 50 MHz clock and reset at 1 V control levels. arst_n starts high and falls
+* at 1 ns because the Verilator model only resets on a falling arst_n. Held low
+* from t = 0, it would leave every phase low up to the first clock edge.
+vseqclk seq_clk_a 0 pulse(0 1 20n 0.1n 0.1n 9.9n 20n)
+vseqreset seq_arst_n_a 0 pwl(0 1 1n 1 1.1n 0 10n 0 10.1n 1)
+aseqin [seq_clk_a seq_arst_n_a] [seq_clk seq_arst_n] seq_in
+.model seq_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
+
+* Verilator build of rtl/phase_sequencer.v
+aseq [seq_clk seq_arst_n] [seq_rst seq_clamp seq_sample seq_xfer] seq_rtl
+.model seq_rtl d_cosim simulation="$ROOT/build/sequencer/phase_sequencer.so" delay=10p
+
+* Phase nodes from 0 to vdd
+aseqout [seq_rst seq_clamp seq_sample seq_xfer] [rst clamp sample xfer] seq_out
+.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n

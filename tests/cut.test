@@ -1,0 +1,316 @@
+# Netlist cut and the loop and psrr command benches on the readout
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+set work [file join $root build test cut]
+file delete -force $work
+file mkdir $work
+
+proc case_path {name} {
+    global cases
+    file join $cases $name
+}
+
+proc flat_of {name cell} {
+    habsize::cut::flatten [habsize::cut::parse [case_path $name]] $cell
+}
+
+# Lines that differ between two flat cells of the same length, as pairs
+proc differences {before after} {
+    if {[llength $before] != [llength $after]} {
+        error "[llength $before] lines before the cut, [llength $after] after"
+    }
+    set pairs {}
+    foreach old $before new $after {
+        if {$old ne $new} {
+            lappend pairs $old $new
+        }
+    }
+    return $pairs
+}
+
+# The extraction-like case with its input wire resistor set
+proc flat_case {wire} {
+    global work
+    set path [file join $work cut_flat_$wire.spice]
+    write_text $path [string map [list @WIRE@ $wire] [read_text [case_path cut_flat.spice]]]
+    return $path
+}
+
+# Signoff's header at tt and the schematic netlist of the readout
+proc tt_header {} {
+    global work
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set path [file join $work header_tt.spice]
+    write_text $path [join [list \
+        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".lib [file join $models cornerRES.lib] res_typ" \
+        ".option seed=1" ".temp 27" ".param vdd=1.2" ""] \n]
+    return $path
+}
+
+proc schematic_netlist {} {
+    global root work
+    set path [file join $work readout_schematic.spice]
+    write_text $path "[read_text [file join $root design readout.spice]]\n[read_text [file join $root design readout_channel.spice]]"
+    return $path
+}
+
+proc tt_settings {folder} {
+    list SIGNOFF_HEADER [tt_header] SIGNOFF_NETLIST [schematic_netlist] SIGNOFF_DIR $folder \
+        SIGNOFF_CORNER tt SIGNOFF_PROCESS tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_SEED 1
+}
+
+# bin/habsize bench with some environment variables set (an empty value
+# unsets one); returns the exit status and the output
+proc bench_command {settings args} {
+    global root
+    set saved {}
+    foreach {name value} [dict create {*}$settings] {
+        if {[info exists ::env($name)]} {
+            lappend saved $name [list $::env($name)]
+        } else {
+            lappend saved $name {}
+        }
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    set status 0
+    try {
+        if {[catch {exec tclsh [file join $root bin habsize] bench {*}$args 2>@1} output options]} {
+            set status [lindex [dict get $options -errorcode] 2]
+            regsub {\n?child process exited abnormally$} $output {} output
+        }
+    } finally {
+        foreach {name value} $saved {
+            if {[llength $value]} {
+                set ::env($name) [lindex $value 0]
+            } else {
+                unset -nocomplain ::env($name)
+            }
+        }
+    }
+    list $status [string trim $output]
+}
+
+# The command on the readout with ngspice replaced by a script that prints
+# a stored output, for the figure checks
+proc stub_run {name output} {
+    global work
+    set stub [file join $work stub_$name]
+    file mkdir $stub
+    write_text [file join $stub ngspice] "#!/bin/sh\ncat '[case_path $output]'\n"
+    file attributes [file join $stub ngspice] -permissions 0755
+    bench_command [concat [tt_settings [file join $work $name]] [list PATH $stub:$::env(PATH)]] loop
+}
+
+# Parsing
+test cut-number {SPICE numbers with scale suffixes; anything else is no number} -body {
+    lmap text {10Meg 1.5k 3.9e-16 25.5 1.2.3 x} {
+        set value [habsize::cut::number $text]
+        if {$value eq ""} {
+            set value none
+        } else {
+            format %.4g $value
+        }
+    }
+} -result {1e+07 1500 3.9e-16 25.5 none none}
+
+test cut-flatten-names {inner nets and instances take the instance path, continuation lines are joined} -body {
+    set lines [habsize::cut::lines [flat_of cut_channels.spice pair]]
+    list [llength $lines] [lsearch -inline $lines xch2_xcf*] [lsearch -inline $lines xch1_xamp1*] \
+        [lsearch -inline $lines r*]
+} -result {19 {xch2_xcf in2 xch2_ota cap_cmim w=10u l=10u} {xch1_xamp1 xch1_mid in1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1} {rtie rst rst_far 10}}
+
+# Cut of the hierarchical case
+test cut-one-gate {the cut at in1 moves exactly the one gate on in1, and every other line stays} -body {
+    set flat [flat_of cut_channels.spice pair]
+    differences [habsize::cut::lines $flat] [habsize::cut::lines [habsize::cut::cut $flat in1]]
+} -result {{xch1_xamp1 xch1_mid in1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1} {xch1_xamp1 xch1_mid in1_probe vss vss sg13_lv_nmos w=2u l=0.5u ng=1}}
+
+test cut-both-outputs {each input finds its OTA output through its feedback capacitor} -body {
+    set cut [habsize::cut::cut [flat_of cut_channels.spice pair] {in1 in2}]
+    list [dict get $cut added] [lindex [split [habsize::cut::text $cut source] \n] 1]
+} -result {{{in1 in1_probe xch1_ota} {in2 in2_probe xch2_ota}} {.subckt pair vdd vss in1 in2 out1 out2 rst on in1_probe xch1_ota in2_probe xch2_ota}}
+
+test cut-outputs-only {without the move, the OTA outputs become ports and no gate moves} -body {
+    set flat [flat_of cut_channels.spice pair]
+    set cut [habsize::cut::cut $flat {in1 in2} 0]
+    list [differences [habsize::cut::lines $flat] [habsize::cut::lines $cut]] [dict get $cut new_ports]
+} -result {{} {xch1_ota xch2_ota}}
+
+test cut-two-feedback {two capacitors from the input to nets off ground are an error} -body {
+    habsize::cut::cut [flat_of cut_two_feedback.spice chan] in
+} -returnCodes error -result {cell chan: 2 feedback capacitors on in (xcf, xcx)}
+
+test cut-no-feedback {an input whose only capacitor goes to vss is an error} -body {
+    habsize::cut::cut [flat_of cut_no_feedback.spice chan] in
+} -returnCodes error -result {cell chan: no feedback capacitor between in and an OTA output}
+
+test cut-no-gate {an input with no MOS gate on it is an error} -body {
+    habsize::cut::cut [flat_of cut_no_gate.spice chan] in
+} -returnCodes error -result {cell chan: no MOS gate on in}
+
+test cut-input-missing {an input that is no port of the cell is an error} -body {
+    habsize::cut::cut [flat_of cut_channels.spice pair] {in1 in3}
+} -returnCodes error -result {cell pair has no port in3}
+
+test cut-undefined {a channel subcircuit missing from the file is named in the error} -body {
+    set path [file join $work cut_no_chan.spice]
+    regsub {\.SUBCKT chan.*\.ENDS chan} [read_text [case_path cut_channels.spice]] {} text
+    write_text $path $text
+    habsize::cut::cut [habsize::cut::flatten [habsize::cut::parse $path] pair] in1
+} -returnCodes error -result {cell pair: no feedback capacitor between in1 and an OTA output; in1 also reaches xch1 (chan), not defined in the netlist or not a kit device}
+
+test cut-unterminated {a .subckt without .ends is an error} -body {
+    flat_of cut_unterminated.spice pair
+} -returnCodes error -match glob -result {netlist *cut_unterminated.spice: .subckt chan (line 6) has no .ends}
+
+test cut-terminals {an instance with the wrong terminal count for its subcircuit is an error} -body {
+    flat_of cut_terminals.spice pair
+} -returnCodes error -match glob -result {netlist *cut_terminals.spice, line 10: instance xch2 has 3 terminals, but chan has 4 ports}
+
+test cut-unknown-cell {a cell the netlist does not define is an error} -body {
+    flat_of cut_channels.spice readout
+} -returnCodes error -match glob -result {netlist *cut_channels.spice has no .subckt readout}
+
+test cut-missing-file {a missing netlist is an error} -body {
+    habsize::cut::parse [case_path no_such_netlist.spice]
+} -returnCodes error -match glob -result {netlist *no_such_netlist.spice: not found}
+
+# Flat, extraction-like netlist with wire resistors
+test cut-flat {a flat netlist is cut the same way, through the wire piece on the gate} -body {
+    set flat [habsize::cut::flatten [habsize::cut::parse [flat_case 12.5]] pair]
+    set cut [habsize::cut::cut $flat {in1 in2}]
+    list [differences [habsize::cut::lines $flat] [habsize::cut::lines $cut]] [dict get $cut added]
+} -result {{{x0 xch1_mid net__1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1} {x0 xch1_mid in1_probe vss vss sg13_lv_nmos w=2u l=0.5u ng=1} {x10 xch2_mid in2 vss vss sg13_lv_nmos w=2u l=0.5u ng=1} {x10 xch2_mid in2_probe vss vss sg13_lv_nmos w=2u l=0.5u ng=1}} {{in1 in1_probe net__2} {in2 in2_probe xch2_ota}}}
+
+test cut-wire-below {a 999.9 kohm resistor still joins the gate to the input} -body {
+    set cut [habsize::cut::cut [habsize::cut::flatten [habsize::cut::parse [flat_case 999.9k]] pair] in1]
+    lsearch -inline [habsize::cut::lines $cut] x0*
+} -result {x0 xch1_mid in1_probe vss vss sg13_lv_nmos w=2u l=0.5u ng=1}
+
+test cut-wire-limit {a 1 Mohm resistor is no wire, so no gate is left on the input} -body {
+    habsize::cut::cut [habsize::cut::flatten [habsize::cut::parse [flat_case 1Meg]] pair] in1
+} -returnCodes error -result {cell pair: no MOS gate on in1}
+
+test cut-wire-garbled {a resistor value that is no number is an error} -body {
+    habsize::cut::cut [habsize::cut::flatten [habsize::cut::parse [flat_case 12.5.1]] pair] in1
+} -returnCodes error -result {resistor r0: value '12.5.1' is not a number}
+
+# Figures of the command, with ngspice's output stored
+test bench-figures-good {the stored output of one channel, read for both, passes} -body {
+    lassign [stub_run good cut_loop_good.txt] status output
+    list $status [llength [regexp -all -inline -line {^pm_deg = } $output]]
+} -result {0 10}
+
+test bench-figures-missing {a pm_deg missing from ngspice's output fails the command} -body {
+    stub_run missing cut_loop_missing.txt
+} -match glob -result {1 {habsize: *loop.sp printed pm_deg 4 times, not 5}}
+
+test bench-figures-nan {pm_deg = nan fails the command} -body {
+    stub_run nan cut_loop_nan.txt
+} -result {1 {habsize: figure pm_deg: 'nan' is not a number}}
+
+test bench-figures-garbled {pm_deg = 1.2.3 fails the command} -body {
+    stub_run garbled cut_loop_garbled.txt
+} -result {1 {habsize: figure pm_deg: '1.2.3' is not a number}}
+
+# Command set-up
+test bench-no-header {a missing SIGNOFF_HEADER fails the command} -body {
+    bench_command [concat [tt_settings [file join $work no_header]] {SIGNOFF_HEADER {}}] loop
+} -result {1 {habsize: SIGNOFF_HEADER is not set; sign-off sets it for a command bench}}
+
+test bench-params-vdd {bench parameters that set the supply fail the command} -body {
+    set params [file join $work params_vdd.spice]
+    write_text $params "[read_text $bench_params].param vdd=1.2\n"
+    bench_command [tt_settings [file join $work params_vdd]] psrr -params $params
+} -match glob -result {1 {habsize: bench parameters *params_vdd.spice set the supply or temperature, which sign-off sets}}
+
+test bench-unknown-bench {an unknown bench is a usage error} -body {
+    lindex [bench_command {} noise] 0
+} -result 2
+
+# The readout's schematic at tt
+proc readout_loop {} {
+    global work readout_figures
+    if {![info exists readout_figures]} {
+        lassign [bench_command [tt_settings [file join $work loop_tt]] loop] status output
+        if {$status} {
+            error "bench loop failed: $output"
+        }
+        set readout_figures [habsize::spice::figures $output [dict keys $::loop_counts]]
+    }
+    return $readout_figures
+}
+
+test bench-loop-count {the loop bench on the readout prints pm_deg ten times, five a channel} -body {
+    set figures [readout_loop]
+    dict for {name values} $figures {
+        puts "bench-loop-count: $name $values"
+    }
+    llength [dict get $figures pm_deg]
+} -result 10
+
+test bench-loop-decks {each channel runs in its own folder, and no deck sets the supply or temperature} -body {
+    readout_loop
+    lmap input {in1 in2} {
+        set deck [read_text [file join $work loop_tt loop_$input loop.sp]]
+        regexp -line {^\.(temp|param\s+vdd)} $deck
+    }
+} -result {0 0}
+
+test bench-loop-channels {the two channels of the readout read the same margins within 0.1 deg} -body {
+    set margins [dict get [readout_loop] pm_deg]
+    lmap first [lrange $margins 0 4] second [lrange $margins 5 9] {expr {abs($first - $second) < 0.1}}
+} -result {1 1 1 1 1}
+
+test bench-loop-reset {the reset margin of channel 1 is within 3 deg of the loop bench on readout_ota} -body {
+    set reference [loop_bench [file join $work ota_tt] [file join $root design readout_ota.spice]]
+    set readout [lindex [dict get [readout_loop] pm_deg] 4]
+    set alone [lindex [dict get $reference pm_deg] 4]
+    puts "bench-loop-reset: readout $readout deg, readout_ota alone $alone deg"
+    list [expr {abs($readout - $alone) <= 3}] $readout $alone
+} -match glob -result {1 *}
+
+test bench-psrr {the psrr bench prints both channels, and the CDS factor at 1 MHz and 300 ns is 4.18 dB} -body {
+    lassign [bench_command [tt_settings [file join $work psrr_tt]] psrr] status output
+    if {$status} {
+        error "bench psrr failed: $output"
+    }
+    puts "bench-psrr: [join [split $output \n] {, }]"
+    set figures [habsize::spice::figures $output {psr_ac_db db_1mhz}]
+    set factor [expr {20 * log10(2 * sin($pi * 1e6 * 300e-9))}]
+    lmap ac [dict get $figures psr_ac_db] cds [dict get $figures db_1mhz] {
+        expr {abs($ac - $factor - $cds) < 0.01}
+    }
+} -result {1 1}
+
+# One channel with a bias of its own: the same OTA as readout_ota alone, so
+# the cut loop must read what bench/loop.sp reads
+test bench-loop-cut {a one-channel readout with a one-unit bias reads the margins of readout_ota within 0.5 deg} -body {
+    set ota [habsize::sizes::read [file join $root design readout_ota.sizes.json]]
+    set channel [habsize::sizes::read [file join $root design readout_channel.sizes.json]]
+    dict set channel pbias_units 1
+    set readout [habsize::netlist::readout $ota $channel test]
+    set readout [regsub -line {^Xch2 .*$} $readout {}]
+    set readout [string map {" in1 in2 out1 out2 " " in1 out1 "} $readout]
+    set netlist [file join $work one_channel.spice]
+    write_text $netlist "$readout\n[read_text [file join $root design readout_channel.spice]]"
+    set settings [dict replace [tt_settings [file join $work one_channel]] SIGNOFF_NETLIST $netlist]
+    lassign [bench_command $settings loop -inputs in1] status output
+    if {$status} {
+        error "bench loop failed: $output"
+    }
+    set cut [dict get [habsize::spice::figures $output {pm_deg}] pm_deg]
+    set alone [dict get [loop_bench [file join $work ota_alone] [file join $root design readout_ota.spice]] pm_deg]
+    puts "bench-loop-cut: cut $cut, readout_ota alone $alone"
+    lmap first $cut second $alone {expr {abs($first - $second) <= 0.5}}
+} -result {1 1 1 1 1}
+
+cleanupTests
