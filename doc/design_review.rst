@@ -16,27 +16,27 @@ The findings R1 to R13 come from the review of the plan that was made before any
      - The Miller capacitor cut to a quarter keeps 68 to 77 degrees in the amplify phase, so a bench that looks only at that phase passes it. The reset phase (beta near 1 through the reset switch, Cc on the output) is the tight loop.
      - serious
      - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. ``habsize size`` compensates the OTA for the reset phase: 66.7, 67.3 and 64.3 degrees at tt, ss_hot and ff_cold on the extracted layout (``doc/sizing.md``). With the Miller capacitor cut to a quarter the reset margin falls to 3.5 degrees at ff_cold while the amplify phase keeps up to 70.5 degrees, so the reset phase carries the catch, as the plan expected.
-     - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; fault miller_quarter (``tests/faults/miller_quarter.patch``), caught by spec:phase_margin
+     - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; fault miller_quarter (``tests/faults/miller_quarter.patch``), caught by spec:phase_margin; on the readout's schematic ``bin/habsize bench loop`` reads 63.5, 64.1 and 60.8 degrees of reset margin (``doc/readout.md``)
    * - R2
      - The loop runs through Cf inside the extracted readout, so a plain deck cannot cut it for Tian's probe.
      - serious
-     - For the OTA cell alone the feedback network is in the deck and the probe sits at the OTA's inverting-input pin, so a plain deck serves. On the readout the loop bench becomes a habsize command that moves the gates of that net to a probe node.
-     - ``tests/loop.test`` (probe against an ideal OTA); readout command bench not yet covered
+     - For the OTA cell alone the feedback network is in the deck and the probe sits at the OTA's inverting-input pin, so a plain deck serves. On the readout, ``bin/habsize bench loop`` flattens the netlist, moves the MOS gates on each input net to a probe port, finds the OTA output through the feedback capacitor, and runs Tian's probe in both phases. Sign-off judges the phase-margin row on ``readout_ota`` until the readout is drawn, because a row on a cell without layout can't pass.
+     - ``tests/cut.test`` (one gate moved and nothing else, a missing net, two or no feedback capacitors, a flat netlist; a one-channel readout reads the OTA cell's margins within 0.05 degrees); ``tests/loop.test`` (probe against an ideal OTA)
    * - R3
      - X swings to 0.93 V with vdc at 0.6 V, where single NMOS switches reach 60 kohm to 1 Mohm and a transmission gate has a dead band.
      - serious
      - vdc is limited to 0.05 V to 0.15 V; gain, settling and level run at both ends.
-     - not yet covered (channel and benches)
+     - settle, gain and level benches at vdc 0.05 V and 0.15 V in ``signoff run`` on the schematic (settling at most 171.7 ns at ss_hot); the slow-cold crossing is not run yet
    * - R4
      - The gain budget counted only the finite loop gain; switches, the bottom plate of Cc and a low OTA gain add up to -2 %.
      - serious
      - Cc's bottom plate on the OTA output, Ch's on vss, 5 fF shunt budget on X and the output. The OTA now has a folded-cascode first stage and reaches 71.0 dB at ss_hot at the gain bench's slope points after extraction (rows F1 and F2 below).
-     - loop bench prints ``ota_gain_db`` at 0.425 V and 0.675 V and ``ota_gain_end_db`` at 0.3 V and 0.8 V; gain bench and extraction figures not yet covered
+     - loop bench prints ``ota_gain_db`` at 0.425 V and 0.675 V and ``ota_gain_end_db`` at 0.3 V and 0.8 V; gain bench on the schematic, at most 0.37 % at ff_cold with 5 fF on the output; extraction figures not yet covered
    * - R5
      - The output held its CDS value for only 100 ns a cycle.
      - serious
      - sample asserted at tick 6 under the clamp and released at tick 28; the output is valid until tick 6 of the next cycle.
-     - not yet covered (sequencer)
+     - ``rtl/tb/phase_sequencer_tb.v`` (``tests/sequencer.test``), every edge against the table; gain and level benches read 40 ns after tick 28 and 10 ns before tick 6 of the next cycle
    * - R6
      - A combined trnoise transient needs about 33,000 cycles to resolve the 1/f suppression.
      - serious
@@ -45,8 +45,8 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R7
      - A removed clamp dummy (about 0.5 mV) and an early clamp (common to both channels) cannot reach the 5 mV mismatch row.
      - serious
-     - Our own switch-dummy check and the sequencer's phase-order test catch them; the shifts are measured and written here.
-     - not yet covered
+     - Our own switch-dummy check and the sequencer's phase-order test catch them; the shifts are measured and written here. A clamp released 40 ns before the reset ends (tick 6, as the fault does) shifts the held level of both channels by 2.17 mV at tt, 1.51 mV at ss_hot and 3.08 mV at ff_cold (``bench/order.sp`` on the schematic, ``doc/readout.md``).
+     - fault clamp_early (``tests/faults/clamp_early.patch``), caught by ``make sequencer-test`` with 'phase order:'; fault dummy_removed not yet covered (layout issue)
    * - R8
      - Adding the sample switch's kT/C to a .noise result that already holds it counts it twice.
      - minor
@@ -56,7 +56,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
      - An AC run at the output misses the CDS transfer, and a 1 MHz tone aliases to DC.
      - minor
      - The psrr bench applies the CDS transfer to the tracking-phase rejection.
-     - not yet covered (psrr bench)
+     - ``bin/habsize bench psrr`` in ``signoff run``: 14.1 dB to 14.3 dB against the 40 dB stretch row; ``tests/cut.test`` holds the CDS factor (4.18 dB at 1 MHz and 300 ns)
    * - R10
      - ngspice drops ``option temp`` at the ``reset`` that ``alterparam`` needs, with no message.
      - minor
@@ -81,7 +81,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
 Second review
 -------------
 
-Three more cases came from a second reading of the plan and the specification, with no simulation behind them. Each held for the plan as written. None of them can be simulated on our design yet, because the channel and its benches are not built, so each stands as a rule for the part that will carry it and in the reason of the matching row of ``signoff/pending``.
+Three more cases came from a second reading of the plan and the specification, with no simulation behind them. Each held for the plan as written, and each is now a rule of the channel's benches.
 
 .. list-table::
    :header-rows: 1
@@ -94,15 +94,15 @@ Three more cases came from a second reading of the plan and the specification, w
    * - S1
      - The output is the bare hold capacitor and no load is stated. With Cc = 1 pF and Ch = 0.5 pF, 20 fF of wiring and gate at out1 lowers the gain by 20/1520 = 1.3 % while the sample switch is closed, on top of the budgeted 0.8 %.
      - The port table of the readout states the load on out1 and out2 with its tolerance. The nominal load counts as part of Ch, and the gain and settle benches run at both ends of the load range.
-     - not built yet (gain and settle benches); on the charge_gain_error row
+     - out1 and out2 drive 0 to 5 fF, 2.5 fF nominal, counted in Ch (port table in ``doc/readout.md``). The gain and settle benches run channel 1 with no load and channel 2 with 5 fF: gain error +0.06 % and -0.27 % at tt.
    * - S2
      - The bench meters its charge through its own cap_cmim, so at the low capacitor corner it delivers 225 fC instead of 250 fC. X then stops near 0.48 V where a real full-scale charge would take it to 0.52 V, above the 0.5 V the NMOS switches need, and a settling failure there stays hidden.
      - The gain bench keeps the metered charge, because only the ratio counts there. The settle bench scales its metering step so that 250 fC arrives at every capacitor corner, and runs small capacitors with slow devices at -40 C and 1.08 V.
-     - not built yet (settle bench); on the settling_time row
+     - The settle bench measures its cap_cmim by an AC run at each corner and scales the step to 250 fC. Small capacitors with slow devices at -40 C and 1.08 V are a crossing that ``habsize verify`` will run; not run yet.
    * - S3
      - The output must stay valid until tick 6 of the next cycle, but gain and level are read just after the sample release at tick 28. At tick 0 the reset moves X by up to 0.33 V, and 2 fF between X and the output shifts the held value by about 1.3 mV, 0.4 % of full scale. Hold leakage is missed in the same way.
      - The gain and level benches read at two instants, just after tick 28 and just before tick 6 of the next cycle, and both values are printed and judged.
-     - not built yet (gain and level benches); on the charge_gain_error and dc_level_mismatch rows
+     - The gain and level benches read at both instants and print both; they agree within 0.01 % of gain and 0.001 mV of level on the schematic.
 
 Folded-cascode first stage
 --------------------------
@@ -132,7 +132,7 @@ The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-
      - At 6.0 MHz of amplify crossover, 0.1 % settling takes 193 ns to 195 ns after extraction, against 200 ns.
      - minor
      - Not met: 5.25 MHz at ss_hot after extraction. ``habsize size`` puts the reset margins first and gives the crossover what is left within 300 uA (``doc/sizing.md``). The reason of the settling row in ``signoff/pending`` names it.
-     - loop bench ``ugf_mhz``; settle bench not yet covered
+     - loop bench ``ugf_mhz``; settle bench on the schematic, 171.7 ns at ss_hot after the pbias change below
    * - F4
      - The sinks and mirror raise the white noise by about 1.9, and their 1/f was left out.
      - minor
@@ -147,7 +147,7 @@ The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-
      - With sinks equal to the tail, a reset at 0.8 V out starves one cascode branch.
      - minor
      - The spec sets the sinks at 1.3 times the tail, because they lose about 7 % against their mirror ratio at their lower VDS. They carry 1.26 to 1.36 times the tail over tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C. The mirrored bias branch MNB2 is cascoded from vcn, so the tail follows the sinks over the corners.
-     - ``tests/fold.test``; reset transient of the settle bench, not yet covered
+     - ``tests/fold.test``; the settle bench's measured cycle starts from a reset at 0.8 V out after a full-scale cycle, and settles within the row at every corner
 
 The review could not judge the bias start-up from the plan. ``tests/startup.test`` ramps the supply from 0 V to 1.08 V (ss_hot) and to 1.32 V (ff_cold) in 1 us with every node at 0 V, and the sink, cascode and load gates end within 3 mV of the operating point. A copy with the vcn branch left unfed ends with vcn under 130 mV and fails the same comparison.
 
@@ -158,3 +158,11 @@ Two traps turned up while the tool's estimates were set beside the loop bench; n
 
 - The loop bench set ``.param vdd=1.2`` itself. ngspice keeps the last definition of a parameter, so this line overrode the supply that sign-off writes for each corner, and every loop figure at ss_hot and ff_cold before this sizing was taken at 1.2 V. It was found by reading the deck that sign-off runs. The bench now sets neither supply nor temperature, and ``habsize::bench::loop_deck`` refuses a bench that does.
 - PSP's ``cgg`` leaves out the overlap capacitances, a third of the gate capacitance at L = 0.13 um. The tables add them, and ``tests/charac.test`` (gate-capacitance) holds the sum to an AC run.
+
+Found while building the channel
+--------------------------------
+
+- The shared pbias settled the readout too slowly. A full-scale step at the outputs kicked pbias by about 25 mV through the gate-drain capacitance of the stage-2 loads, and with the 5 uA pbias diode of the OTA cell it recovered with a time constant near 100 ns: settling took 253 ns at tt and 254 ns at ss_hot on the schematic. Holding only the load gates on an ideal copy of pbias gave 178 ns at ss_hot and holding only the tail gates 252 ns, so the load current is the path. The pbias branch of the shared bias now has six units (30 uA), which gives 152 ns at tt and 171.7 ns at ss_hot. The change costs about 12 uA a channel and was reviewed once more (below). The same stiffer pbias takes 5 degrees off the reset margin of the readout against the OTA cell alone (``doc/readout.md``).
+- Sign-off's mismatch statistic takes one value a sample, while the level bench reads at two instants and two vdc ends. The bench prints the reading of largest magnitude, with its sign, as ``mismatch_mv`` and every reading beside it; ``tests/benches.test`` holds the pick in three orders.
+- A d_cosim library that fails to load is not an ngspice error: the run goes on with every phase low, and the level, supply and order benches then printed plausible numbers on an ideal readout. Every bench that uses the sequencer now measures the first sample edge, so such a run fails (``tests/benches.test``, missing-sequencer cases).
+- The gain bench at tt read -0.23 % with no load before Ch was trimmed for the 7 fF of switch capacitance on X and the output, and -0.89 % with 10 fF of load; the first output load range of 0 to 10 fF reached -1.02 % at ff_cold. The load range is now 0 to 5 fF and Ch is trimmed, which leaves at most 0.37 % at ff_cold on the schematic and room for the 5 fF of wiring the extraction budget allows.

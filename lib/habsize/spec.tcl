@@ -145,9 +145,8 @@ proc habsize::spec::check {path spec} {
         }
     }
 
-    foreach {setting names} [list switches $switch_names inverters $inverter_names] {
+    foreach {setting kind names} [list switches switch $switch_names inverters inverter $inverter_names] {
         set entries [dict get $spec $setting]
-        set kind [string range $setting 0 end-1]
         foreach name $names {
             if {![dict exists $entries $name]} {
                 habsize::fail "spec $path: $kind '$name' missing"

@@ -2,29 +2,32 @@
 
 habsize is a Tcl sizing tool for analog blocks on the IHP SG13G2 kit. It runs ngspice 45 on the kit's models and writes netlists and sizes that the layout script reads. We prove it on a two-channel charge-integrating readout at 1.2 V: each channel is a two-stage OTA with a MIM feedback capacitor and a reset switch, followed by a coupling capacitor, a clamp and a correlated double sampler. The readout is sized, drawn with the kit's PCells, extracted and signed off from this repository.
 
-The first cell is the OTA, `readout_ota`, a two-stage Miller amplifier with a folded-cascode first stage and a PMOS input pair. `bin/habsize charac` writes gm/ID tables of the kit's devices, and `bin/habsize size ota -spec specs/readout.tcl` sizes the OTA from them and the design choices in the spec. It writes `design/readout_ota.sizes.json`, the netlist `design/readout_ota.spice` and the channel's bench parameters `design/readout_bench.spice`, and `layout/readout.py` draws the layout from the sizes with the helpers in `layout/draw.py`. The loop bench `bench/loop.sp` measures the loop gain by Tian's probe in the channel's amplify phase, at four output levels, and in its reset phase. `doc/sizing.md` gives the sizing method, the sizes and the figures. The channel, the two-channel readout, the phase sequencer and the other benches follow in later issues.
+The first cell is the OTA, `readout_ota`, a two-stage Miller amplifier with a folded-cascode first stage and a PMOS input pair. `bin/habsize charac` writes gm/ID tables of the kit's devices, and `bin/habsize size ota -spec specs/readout.tcl` sizes the OTA from them and the design choices in the spec. It writes `design/readout_ota.sizes.json` and the netlist `design/readout_ota.spice`, the channel's sizes and netlist `design/readout_channel.sizes.json` and `design/readout_channel.spice`, the two-channel readout with its shared bias `design/readout.spice`, and the bench parameters `design/readout_bench.spice`. `layout/readout.py` draws the OTA from its sizes with the helpers in `layout/draw.py`; the channel and the readout are schematics only so far. `rtl/phase_sequencer.v` makes the phases rst, clamp and sample and the benches' charge strobe xfer, and the benches run its Verilator build through ngspice's d_cosim. `doc/sizing.md` gives the OTA's sizing and figures, and `doc/readout.md` the channel, the readout, their ports, benches and figures.
 
 ## Commands
 
-On a machine of the project's kind (Debian 13 with ngspice 45, KLayout, Tcl 8.6 with tcllib and the IHP kit under `$PDK_ROOT`, default `/opt/pdk`):
+On a machine of the project's kind (Debian 13 with ngspice 45, KLayout, Tcl 8.6 with tcllib, Verilator, Icarus Verilog and the IHP kit under `$PDK_ROOT`, default `/opt/pdk`):
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables, sizes the OTA, draws its layout under `build/` and signs it off |
+| `make` | builds the device tables, sizes the OTA and writes the channel and readout netlists, draws the OTA's layout, builds the sequencer under `build/` and signs it all off |
 | `make test` | builds the same, runs the tests in `tests/` and the whole sign-off, and ends with a line `N passed, N failed` |
 | `bin/habsize charac -dev "sg13_lv_nmos sg13_lv_pmos" -L "0.13 0.5 1 2" -corners "tt ss ff"` | one ngspice run per device, process and temperature; gm/ID, ID/W, gm/gds, fT, capacitance and 1/f tables as CSV in `build/charac/` (`-temps`, `-vds`, `-vsb`, `-w`, `-out` to change the sweep) |
-| `bin/habsize size ota -spec specs/readout.tcl -check` | sizes the OTA into `build/design/` and prints its estimates beside the loop bench at four corners |
+| `bin/habsize size ota -spec specs/readout.tcl -check` | sizes the OTA, writes the channel and readout into `build/design/` and prints the OTA's estimates beside the loop bench at four corners |
+| `bin/habsize bench loop` and `bin/habsize bench psrr` | command benches that sign-off runs on the readout: the loop gain by Tian's probe at each channel's input, cut inside the netlist, and the supply rejection after the CDS transfer; they read `SIGNOFF_HEADER`, `SIGNOFF_NETLIST` and `SIGNOFF_DIR` |
+| `make sequencer`, `make sequencer-test` | builds the Verilator model of the sequencer for d_cosim into `build/sequencer/`; runs its Icarus testbench |
+| `signoff sim signoff/readout.toml order --schematic` | the clamp-order study, which no row judges, so `signoff run` leaves it out; `loop_readout` likewise |
 | `klayout -zz -r layout/guard_ring.py -rd gds=build/gds/readout_ota.gds -rd cell=readout_ota` | checks that closed, contacted N-well and substrate rings enclose the input pair |
 
-The tests include the tables against single ngspice operating points, the sizing's estimates against the loop bench, the guard-ring check on small layouts, the OTA's bias start-up from a supply ramp, the VDS - VDSAT headroom of every device group at four corner cases, its input-referred noise against a hand value, and the loop bench at ff, 85 C, 1.08 V, which sign-off does not run. A test that fails on the design as it stands is listed with its reason in `tests/misses`. It still runs, it is reported as a listed miss, and it does not count as a failure; a listed test that passes counts as one, so that the list stays true.
+The tests include the tables against single ngspice operating points, the sizing's estimates against the loop bench, the guard-ring check on small layouts, the OTA's bias start-up from a supply ramp, the VDS - VDSAT headroom of every device group at four corner cases, its input-referred noise against a hand value, the loop bench at ff, 85 C, 1.08 V, which sign-off does not run, the sequencer's testbench and its edges in ngspice through d_cosim, the netlist cut of the command benches, and every bench's measurement on an ideal readout whose answers were worked out by hand. A test that fails on the design as it stands is listed with its reason in `tests/misses`. It still runs, it is reported as a listed miss, and it does not count as a failure; a listed test that passes counts as one, so that the list stays true.
 
-`bash .ci/run` is what CI runs. It installs the Debian packages it needs when they are missing (make, tcl, tcllib, rsync, patch), runs `make test` and prints `signoff/pending`.
+`bash .ci/run` is what CI runs. It installs the Debian packages it needs when they are missing (make, tcl, tcllib, rsync, patch), checks that ngspice, KLayout, Verilator, Icarus Verilog and signoff are on the PATH, runs `make test` and prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` tool on the PATH. `signoff run signoff/readout.toml` judges the layouts (the kit's DRC, LVS and extraction) and simulates every row of the specification on the extracted netlists at the corners tt, ss_hot and ff_cold. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not built or not met yet, and it is printed by CI.
 
-Sign-off also holds the committed sizes, netlist and bench parameters equal to the ones the build writes, and plants the faults of `tests/faults` in a copy of the project: the Miller capacitor cut to a quarter must fail the phase-margin row.
+Sign-off also holds the committed sizes, netlists and bench parameters equal to the ones the build writes, and plants the faults of `tests/faults` in a copy of the project: the Miller capacitor cut to a quarter must fail the phase-margin row, the feedback capacitor shrunk by 3 % the charge-gain row on the schematic, and a clamp released before the reset ends the sequencer's testbench. Until the channel and the readout are drawn, their rows are held on the schematic, and the rows themselves stand in `signoff/pending`.
 
 `signoff/readout.limits.toml` is the locked specification and must stay an exact copy of the locked file.
 
@@ -34,7 +37,8 @@ Sign-off also holds the committed sizes, netlist and bench parameters equal to t
 |---|---|
 | bin, lib/habsize | the tool |
 | specs | sizing specifications |
-| design | the OTA netlist, sizes and bench parameters that `habsize size` writes; `design/sweeps` holds the gm/ID sweep of the first cut |
+| design | the netlists, sizes and bench parameters that `habsize size` writes; `design/sweeps` holds the gm/ID sweep of the first cut |
+| rtl | the phase sequencer and its Icarus testbench (`rtl/tb`) |
 | layout | the KLayout script of the cells, its drawing helpers and the guard-ring check |
 | bench | ngspice decks |
 | signoff | configuration, locked limits, pending list |
