@@ -34,6 +34,11 @@ let early2 = 20e-9 + 50 * 20e-9 + 30 * 20e-9
 let late2 = 20e-9 + 50 * 20e-9 + 55.5 * 20e-9
 let early3 = early2 + 1e-6
 let late3 = late2 + 1e-6
+* and 10 ns before the sample release, while the output still tracks X
+let track2 = 20e-9 + 50 * 20e-9 + 27.5 * 20e-9
+let track3 = track2 + 1e-6
+set track2 = $&track2
+set track3 = $&track3
 set early2 = $&early2
 set late2 = $&late2
 set early3 = $&early3
@@ -51,6 +56,10 @@ foreach vdc 0.05 0.15
     meas tran early_high find v($out) at=$early3
     meas tran late_low find v($out) at=$late2
     meas tran late_high find v($out) at=$late3
+    meas tran track_low find v($out) at=$track2
+    meas tran track_high find v($out) at=$track3
+    let tracking = 100 * ((track_high - track_low) / dq / ideal - 1)
+    echo "error_tracking_pct = $&tracking"
     let slopes = vector(2)
     let slopes[0] = (early_high - early_low) / dq
     let slopes[1] = (late_high - late_low) / dq

@@ -162,7 +162,54 @@ Two traps turned up while the tool's estimates were set beside the loop bench; n
 Found while building the channel
 --------------------------------
 
-- The shared pbias settled the readout too slowly. A full-scale step at the outputs kicked pbias by about 25 mV through the gate-drain capacitance of the stage-2 loads, and with the 5 uA pbias diode of the OTA cell it recovered with a time constant near 100 ns: settling took 253 ns at tt and 254 ns at ss_hot on the schematic. Holding only the load gates on an ideal copy of pbias gave 178 ns at ss_hot and holding only the tail gates 252 ns, so the load current is the path. The pbias branch of the shared bias now has six units (30 uA), which gives 152 ns at tt and 171.7 ns at ss_hot. The change costs about 12 uA a channel and was reviewed once more (below). The same stiffer pbias takes 5 degrees off the reset margin of the readout against the OTA cell alone (``doc/readout.md``).
+- The shared pbias settled the readout too slowly. A full-scale step at the outputs kicked pbias by about 25 mV through the gate-drain capacitance of the stage-2 loads, and with the 5 uA pbias diode of the OTA cell it recovered with a time constant near 100 ns: settling took 253 ns at tt and 254 ns at ss_hot on the schematic. Holding only the load gates on an ideal copy of pbias gave 178 ns at ss_hot and holding only the tail gates 252 ns, so the load current is the path. The pbias branch of the shared bias now has six units (30 uA), which gives 152 ns at tt and 171.7 ns at ss_hot. The change costs about 12 uA a channel and was reviewed once more (P1 to P6 below). The same stiffer pbias takes 5 degrees off the reset margin of the readout against the OTA cell alone (``doc/readout.md``).
 - Sign-off's mismatch statistic takes one value a sample, while the level bench reads at two instants and two vdc ends. The bench prints the reading of largest magnitude, with its sign, as ``mismatch_mv`` and every reading beside it; ``tests/benches.test`` holds the pick in three orders.
 - A d_cosim library that fails to load is not an ngspice error: the run goes on with every phase low, and the level, supply and order benches then printed plausible numbers on an ideal readout. Every bench that uses the sequencer now measures the first sample edge, so such a run fails (``tests/benches.test``, missing-sequencer cases).
-- The gain bench at tt read -0.23 % with no load before Ch was trimmed for the 7 fF of switch capacitance on X and the output, and -0.89 % with 10 fF of load; the first output load range of 0 to 10 fF reached -1.02 % at ff_cold. The load range is now 0 to 5 fF and Ch is trimmed, which leaves at most 0.37 % at ff_cold on the schematic and room for the 5 fF of wiring the extraction budget allows.
+- The gain bench at tt read -0.23 % with no load before Ch was trimmed by a fitted 7 fF for the switches on X and the output (review P4), and -0.89 % with 10 fF of load; the first output load range of 0 to 10 fF reached -1.02 % at ff_cold. The load range is now 0 to 5 fF and Ch is trimmed, which leaves at most 0.37 % at ff_cold on the schematic and room for the 5 fF of wiring the extraction budget allows.
+
+Review of the shared bias and the channel
+-----------------------------------------
+
+The six-unit pbias branch, the output load range, the trimmed Ch, the channel's switches and the loop measured on the readout were reviewed once by one reader with only the requirements and the changed plan, who worked the cases with ngspice probes of their own (ideal phase sources on the sequencer's tick table). The reader reproduced the bias current (50 uA), the settling (152.7 ns at tt, 172.9 ns at ss_hot) and the readout's reset margin (63.3 degrees at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The phase-margin row is judged on ``readout_ota``, but the readout's reset margin is about 5 degrees lower at every corner (63.5, 64.1 and 60.8 degrees at tt, ss_hot and ff_cold on the schematic). At ff, 85 C, 1.08 V the review's probe read 55.7 degrees with the capacitors at bcs; ``bin/habsize bench loop`` reads 60.5 degrees there with typical capacitors. The loss comes from the stiffer pbias (one channel on the six-unit bias reads 63.8 degrees at tt).
+     - serious
+     - Not fixed in this issue. The row moves to the readout's loop bench when the readout is drawn, because a row on a cell without layout can't pass and no pending row may be added for it; until then the readout's margins are printed by ``signoff sim ... loop_readout`` and written in ``doc/readout.md``. The compensation has to win back margin at ff_cold and at the passives crossing, which ``habsize size`` does not model yet (it sizes the OTA with its own one-unit bias).
+     - ``tests/cut.test`` (bench-loop-reset, a listed miss; bench-loop-cut); the passives crossing is not run yet
+   * - P2
+     - At ss, -40 C, 1.08 V the bias starts only as leakage charges vcn: the pbias branch's cascode MNB2C takes its gate from vcn, and vcn is fed from a copy of pbias. The review's probe took 16.8 us to full supply current after a 1 us ramp and 32.9 us after a 20 us ramp; with the one-unit branch of the OTA cell the bias had not started after 60 us. No bench sees it, because each starts from a DC operating point; at ss, -40 C the readout's operating point itself lands with pbias and vcp near 0 V.
+     - serious
+     - Not fixed in this issue: the fix (MNB2C's gate from a branch copied from ibias, or a weak start-up current into vcn) changes the bias topology of the OTA cell and its layout, and needs its own review. Both start-up tests stay in as listed misses.
+     - ``tests/startup.test``: startup-readout-ss_cold and startup-ota-ss_cold (listed misses), startup-readout at tt, ss_hot and ff_cold (pass)
+   * - P3
+     - A channel driven to four times full scale moves its neighbour's held output by 1.02 mV at ss_hot (0.47 mV at tt), through its collapsing sinks, ibias and the pbias branch. With the one-unit branch it was 7.3 mV to 9.3 mV. Plain full scale on the neighbour moves a channel by 0.02 mV to 0.05 mV.
+     - minor
+     - No requirement covers overload. Left as it is; a filter on the pbias branch's mirror gate would cut it.
+     - not covered (no crosstalk bench yet)
+   * - P4
+     - The 7 fF taken off Ch is a fit, not a capacitance: about 9.8 fF of switch capacitance on X and the output against the sample switch's charge, which adds +0.17 % of gain at tt, over its 0.15 % budget line, and the OTA's finite gain.
+     - minor
+     - ``doc/readout.md`` calls the trim a fit; it is refitted from the gain bench after extraction. The gain bench also prints ``error_tracking_pct``, the slope read 10 ns before the sample release: -0.10 % to -0.44 % at tt against +0.06 % to -0.27 % held, which shows the switch charge.
+     - gain bench (``error_tracking_pct``); ``tests/benches.test`` (benches-gain-tracking)
+   * - P5
+     - With pbias fixed, settling at ss_hot now depends on vcn and ibias (held fixed they give about 130 ns against 172.9 ns), and both channels at full scale settle 20 ns slower than one.
+     - minor
+     - None needed for the row; the settle bench keeps both channels at full scale, the slow case.
+     - settle bench
+   * - P6
+     - The bias takes 25 uA a channel against the 20 uA line of the budget.
+     - minor
+     - The supply bench counts ibias and the whole bias: 288 uA a channel at ff_cold on the schematic, within the 300 uA target and the 400 uA row. The review's operating point at ff, 85 C, 1.08 V reads 303 uA.
+     - supply bench
+
+Checked and found sound by the same review: the gain row with the 0 to 5 fF load at every corner and both vdc ends, the level difference at zero charge (-0.03 mV to -0.06 mV), the sample switch without a dummy (its -3 mV to -5 mV is common to both channels), the polarity of the dummies, crosstalk at plain full scale, noise (about 590 uV in a like-for-like run, 8 uV more with the six-unit bias) and settling at every corner and crossing within 174 ns.

@@ -13,8 +13,9 @@ set ch 0.5e-12
 set load 2.5e-15
 set load_max 5e-15
 
-# switch junctions and overlaps on X and the output, also taken off Ch
-# (the gain bench on the schematic reads about 7 fF)
+# also taken off Ch: a fit to the gain bench on the schematic for the
+# switches on X and the output, their capacitance less the sample switch's
+# charge; refit after extraction
 set shunt 7e-15
 
 # supplies, references, bias

@@ -284,6 +284,14 @@ test benches-gain-error {error_signed_pct against the hand ratio, early and late
     far_values error_signed_pct $printed [gain_expected $out1 $out2] 0.05
 } -result {}
 
+test benches-gain-tracking {error_tracking_pct, read before the sample release, against the hand ratio} -body {
+    set ideal [nominal_ideal]
+    set out1 [expr {100 * ([gain_answer $ch] / $ideal - 1)}]
+    set out2 [expr {100 * ([gain_answer [expr {$ch + [bench_param load_max]}]] / $ideal - 1)}]
+    set printed [dict get [bench_figures gain error_tracking_pct] error_tracking_pct]
+    far_values error_tracking_pct $printed [list $out1 $out2 $out1 $out2] 0.05
+} -result {}
+
 test benches-gain-slope {gain_mv_fc against the hand slope} -body {
     set expected [gain_expected [gain_answer $ch] [gain_answer [expr {$ch + [bench_param load_max]}]]]
     far_values gain_mv_fc [dict get [bench_figures gain gain_mv_fc] gain_mv_fc] $expected 0.0005

@@ -6,13 +6,13 @@ set bias_lines {ibias vcn vcp pbias}
 
 # Operating point and end of the ramp for each bias line of one run; a run is
 # kept under its name for the tests that follow
-proc startup {name netlist corner} {
+proc startup {name netlist corner {template ota_startup.sp} {fields {}}} {
     global work bias_lines startup_runs
     if {[info exists startup_runs($name)]} {
         return $startup_runs($name)
     }
     set folder [file join $work $name]
-    set deck [ota_deck ota_startup.sp $folder $netlist $corner]
+    set deck [ota_deck $template $folder $netlist $corner $fields]
     set names {}
     foreach line $bias_lines {
         lappend names op_${line}_v end_${line}_v
@@ -114,5 +114,26 @@ test startup-unfed {with MPB2 removed, vcn stays far from the design's operating
     }
     return $caught
 } -result {ss_hot ff_cold}
+
+# The readout's shared bias, 3 us after the ramp ends. At ss, -40 C the
+# pbias branch's cascode waits for vcn, which waits for pbias, so the bias
+# leaves its off state only as leakage charges vcn (review P2).
+proc readout_startup {corner} {
+    global root
+    startup readout_$corner [file join $root design readout.spice] $corner readout_startup.sp \
+        [list @CHANNEL@ [file join $root design readout_channel.spice]]
+}
+
+foreach corner {tt ss_hot ff_cold ss_cold} {
+    test startup-readout-$corner "the readout's bias lines come up to their operating point within 3 us of the ramp at $corner" -body {
+        lassign [readout_startup $corner] op end
+        startup_misses $op $end 0.003
+    } -result {}
+}
+
+test startup-ota-ss_cold {the OTA cell's bias lines come up to their operating point on a ramp to 1.08 V at -40 C} -body {
+    lassign [startup design_ss_cold $design_netlist ss_cold] op end
+    startup_misses $op $end 0.003
+} -result {}
 
 cleanupTests

@@ -18,7 +18,7 @@ The OTA of the channel is `readout_ota_core`, the folded-cascode OTA of `doc/siz
 | Sample switch | NMOS 2/0.13 um | X to the output, no dummy |
 | Phase inverters | NMOS 1/0.13 um, PMOS 2/0.13 um | two per phase: the first drives the dummy, the second the switch |
 
-The switches are single NMOS devices, which is why vdc is limited to 0.05 V to 0.15 V: X then stays under 0.5 V at full scale. The 7 fF taken off Ch stand for the clamp, its dummy and the sample switch. They were estimated from the gain bench at tt before the trim, which read -0.23 % with no load, of which about 0.1 % is the OTA's finite gain. With the trim, a channel with the nominal load reads about -0.1 % at tt.
+The switches are single NMOS devices, which is why vdc is limited to 0.05 V to 0.15 V: X then stays under 0.5 V at full scale. The 7 fF taken off Ch are a fit, not a capacitance. They were fitted to the gain bench at tt before the trim, which read -0.23 % with no load (and a 0 to 10 fF load range). They stand for about 10 fF of switch capacitance on X and the output, less the sample switch's charge, which adds about +0.17 % of gain at tt, and the OTA's finite gain (review P4). The fit is redone on the gain bench after extraction. With it, a channel with the nominal load reads about -0.1 % at tt.
 
 ## Readout
 
@@ -56,7 +56,7 @@ The bias block `readout_bias` is the bias of `readout_ota`, with one change. The
 | Bench | What it does | Figures |
 |---|---|---|
 | `bench/settle.sp` | full-scale charge in two cycles, the metering step scaled so that 250 fC arrive at every capacitor corner; time from the xfer edge to the last entry into 0.1 % of the step, at the output while sampling, vdc 0.05 V and 0.15 V | t_ns (4 values) |
-| `bench/gain.sp` | 25 % and 75 % of full scale through the bench's own cap_cmim in cycles 2 and 3; slope against Csrc/Cf x Cc/(Cc + Ch) from the nominal values, read 40 ns after tick 28 and 10 ns before tick 6 of the next cycle, both vdc ends | error_pct (8 values), error_signed_pct, gain_mv_fc |
+| `bench/gain.sp` | 25 % and 75 % of full scale through the bench's own cap_cmim in cycles 2 and 3; slope against Csrc/Cf x Cc/(Cc + Ch) from the nominal values, read 40 ns after tick 28 and 10 ns before tick 6 of the next cycle, both vdc ends; also 10 ns before the sample release, while the output still tracks X | error_pct (8 values), error_signed_pct, gain_mv_fc, error_tracking_pct |
 | `bench/level.sp` | zero charge, out1 - out2 at the same two instants and both vdc ends; the reading of largest magnitude is the sample's value | mismatch_mv, mismatch_reading_mv, level_offset_mv |
 | `bench/supply.sp` | full-scale charge, supply current over the second cycle (bias and ibias included), halved | channel_ua |
 | `bench/order.sp` | the clamp release swept over 80 ns and 40 ns before, at, and 40 ns and 100 ns after the reset end, one cycle each, zero charge | clamp_after_reset_ns, level_mv, shift_mv |
@@ -90,6 +90,8 @@ The loop of the readout, from `signoff sim signoff/readout.toml loop_readout --s
 | Amplify crossover, MHz | 7.53 to 7.66 | 6.01 to 6.17 | 9.68 to 9.82 |
 | OTA gain at the slope points, dB | 73.8, 74.9 | 71.1, 72.0 | 76.5, 77.7 |
 
+At ff, 85 C, 1.08 V with typical capacitors, `bin/habsize bench loop` run by hand on the same schematic reads 60.5 deg of reset margin; the review's own probe read 55.7 deg there with the capacitors at bcs (review P1), which is the passives crossing that `habsize verify` will run.
+
 The reset margin of the readout is 5 deg below that of `readout_ota` with its own bias (68.5 deg at tt). A copy of the readout with one channel and a one-unit pbias branch reads the OTA cell's margins within 0.05 deg (`tests/cut.test`, bench-loop-cut), so the difference comes from the shared, stiffer pbias and not from the cut: the pbias swing through the stage-2 load's gate-drain capacitance gives the OTA alone a little local feedback that helps its reset margin. The phase-margin row of sign-off is still held on `readout_ota` after extraction (64.3 deg at ff_cold) until the readout is drawn, because a row on an undrawn cell can't pass.
 
 ## Clamp order
@@ -108,5 +110,7 @@ A clamp that opens while the reset is still closed lets the reset switch's charg
 ## Not met yet
 
 - PSRR at 1 MHz is 14 dB against the 40 dB stretch row. Before the CDS transfer the output carries 0.12 of the supply signal at 1 MHz (18.5 dB at tt).
-- The reset margin of the readout is 60.8 deg at ff_cold, above the 55 deg row but under the 65 deg target of the budget.
+- The reset margin of the readout is 60.8 deg at ff_cold and 64.1 deg at ss_hot, above the 55 deg row but under the 65 deg target of the budget, and 55.7 deg in the review's probe at ff, 85 C, 1.08 V with bcs capacitors.
+- Bias start-up at ss, -40 C, 1.08 V takes tens of microseconds (review P2): the pbias branch's cascode takes its gate from vcn, which is fed from a copy of pbias. The fix changes the bias topology and waits for its own review; `tests/startup.test` holds the case as a listed miss.
+- The sample switch's charge adds about +0.17 % of gain at tt, over its 0.15 % budget line; the Ch fit hides it in the held figure, and `error_tracking_pct` shows it.
 - Output noise: the noise bench comes with `habsize budget`.
