@@ -170,7 +170,7 @@ Found while building the channel
 Review of the shared bias and the channel
 -----------------------------------------
 
-The six-unit pbias branch, the output load range, the trimmed Ch, the channel's switches and the loop measured on the readout were reviewed once by one reader with only the requirements and the changed plan, who worked the cases with ngspice probes of their own (ideal phase sources on the sequencer's tick table). The reader reproduced the bias current (50 uA), the settling (152.7 ns at tt, 172.9 ns at ss_hot) and the readout's reset margin (63.3 degrees at tt).
+The six-unit pbias branch, the output load range, the trimmed Ch, the channel's switches and the loop measured on the readout went through one more review, given only the requirements and the changed plan, which worked the cases with ngspice probes of its own (ideal phase sources on the sequencer's tick table). The review reproduced the bias current (50 uA), the settling (152.7 ns at tt, 172.9 ns at ss_hot) and the readout's reset margin (63.3 degrees at tt).
 
 .. list-table::
    :header-rows: 1

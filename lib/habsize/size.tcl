@@ -851,6 +851,16 @@ proc habsize::size::estimates {spec tables design} {
     return $result
 }
 
+# Drawn value of a channel capacitor: Ch leaves room for the nominal output
+# load and the fitted switch capacitance
+proc habsize::size::drawn_value {spec name} {
+    set value [dict get $spec $name]
+    if {$name eq "ch"} {
+        set value [expr {$value - [dict get $spec load] - [dict get $spec shunt]}]
+    }
+    return $value
+}
+
 # Sizes of the channel around the OTA: switches with their half-size
 # dummies, phase inverters, and the capacitors at their nominal values; the
 # nominal output load and the switch capacitance on X and the output are
@@ -875,10 +885,7 @@ proc habsize::size::channel {spec kit_values source} {
             l [dict get $inverter l] ng 1 units 1]
     }
     foreach name {cf cc ch} {
-        set value [dict get $spec $name]
-        if {$name eq "ch"} {
-            set value [expr {$value - [dict get $spec load] - [dict get $spec shunt]}]
-        }
+        set value [drawn_value $spec $name]
         lassign [cmim_side $kit_values $value] side
         dict set sizes passives $name [dict create model cap_cmim w $side l $side]
     }
@@ -894,10 +901,7 @@ proc habsize::size::bench_text {spec kit_values source} {
     lappend lines ".param vref=[dict get $spec vref] vdc=[dict get $spec vdc] ibias=[format %.6g [dict get $spec ibias]]"
     set sides {}
     foreach name {csrc cf cc ch} {
-        set value [dict get $spec $name]
-        if {$name eq "ch"} {
-            set value [expr {$value - [dict get $spec load] - [dict get $spec shunt]}]
-        }
+        set value [drawn_value $spec $name]
         lassign [cmim_side $kit_values $value] side
         lappend sides "${name}_side=${side}u"
     }

@@ -90,7 +90,7 @@ The loop of the readout, from `signoff sim signoff/readout.toml loop_readout --s
 | Amplify crossover, MHz | 7.53 to 7.66 | 6.01 to 6.17 | 9.68 to 9.82 |
 | OTA gain at the slope points, dB | 73.8, 74.9 | 71.1, 72.0 | 76.5, 77.7 |
 
-At ff, 85 C, 1.08 V with typical capacitors, `bin/habsize bench loop` run by hand on the same schematic reads 60.5 deg of reset margin; the review's own probe read 55.7 deg there with the capacitors at bcs (review P1), which is the passives crossing that `habsize verify` will run.
+At ff, 85 C, 1.08 V with typical capacitors, `bin/habsize bench loop`, run once outside sign-off with a header for that case on the same schematic, reads 60.5 deg of reset margin; the review's own probe read 55.7 deg there with the capacitors at bcs (review P1), which is the passives crossing that `habsize verify` will run.
 
 The reset margin of the readout is 5 deg below that of `readout_ota` with its own bias (68.5 deg at tt). A copy of the readout with one channel and a one-unit pbias branch reads the OTA cell's margins within 0.05 deg (`tests/cut.test`, bench-loop-cut), so the difference comes from the shared, stiffer pbias and not from the cut: the pbias swing through the stage-2 load's gate-drain capacitance gives the OTA alone a little local feedback that helps its reset margin. The phase-margin row of sign-off is still held on `readout_ota` after extraction (64.3 deg at ff_cold) until the readout is drawn, because a row on an undrawn cell can't pass.
 
