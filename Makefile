@@ -30,7 +30,7 @@ tables: $(TABLES)
 
 build/charac/%_tt_27.csv: bin/habsize lib/habsize/charac.tcl lib/habsize/spice.tcl
 	for vsb in $(BODY_BIASES); do \
-		bin/habsize charac -kit $(KIT) -dev $* -L "$(LENGTHS)" -vsb $$vsb -corners "ss ff" -temps "-40 85" -out build/charac \
+		bin/habsize charac -kit $(KIT) -dev $* -L "$(LENGTHS)" -vsb $$vsb -corners "ss ff fs" -temps "-40 85" -out build/charac \
 		&& bin/habsize charac -kit $(KIT) -dev $* -L "$(LENGTHS)" -vsb $$vsb -corners tt -out build/charac || exit 1; \
 	done
 
@@ -59,6 +59,27 @@ test: build
 
 unit:
 	$(TCLSH) tests/all.tcl -nosignoff
+
+# Bias start-up of both cells at 18 cases and three supply shapes, four
+# ngspice runs at a time. The table goes into the Start-up section of
+# doc/readout.md
+.PHONY: startup-grid
+
+startup-grid:
+	$(TCLSH) tests/startup_grid.tcl -jobs 4 -doc doc/readout.md
+
+# Settle bench with both patterns on the schematic, with the bias as built
+# and with MPB2 on pbias as before review B1, at ss_hot and at ff, 85 C,
+# 1.08 V; make -j4 runs the four cases side by side
+PATTERN_CASES = new_ss_hot new_ff_hot old_ss_hot old_ff_hot
+.PHONY: settle-patterns
+
+settle-patterns: $(PATTERN_CASES:%=build/settle_patterns/%.txt)
+	@cat $^
+
+build/settle_patterns/%.txt: bench/settle.sp design/readout.spice design/readout_channel.spice tests/settle_patterns.tcl sequencer
+	@mkdir -p build/settle_patterns
+	case=$*; $(TCLSH) tests/settle_patterns.tcl $${case%%_*} $${case#*_} build/settle_patterns/$* > $@.tmp && mv $@.tmp $@
 
 clean:
 	rm -rf build

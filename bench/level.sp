@@ -1,6 +1,7 @@
 * readout DC level: out1 - out2 at zero charge, read in the hold window
 .include $ROOT/design/readout_bench.spice
 .include $ROOT/bench/sequencer.inc
+.include $ROOT/bench/bias_check.inc
 
 vsup vdd 0 {vdd}
 vvref vref 0 {vref}
@@ -20,30 +21,71 @@ set noaskquit
 
 * readings 40 ns after the sample release of the second cycle, and 10 ns
 * before tick 6 of the third
-let early = 20e-9 + 50 * 20e-9 + 30 * 20e-9
-let late = 20e-9 + 50 * 20e-9 + 55.5 * 20e-9
+let cycle_start = 20e-9 + 50 * 20e-9
+let cycle_end = cycle_start + 1e-6
+let early = cycle_start + 30 * 20e-9
+let late = cycle_start + 55.5 * 20e-9
+set cycle_start = $&cycle_start
+set cycle_end = $&cycle_end
 set early = $&early
 set late = $&late
 
 * mismatch_mv is the reading of largest magnitude, with its sign, so that a
-* sample gives one value; every reading is printed beside it
+* sample gives one value; every reading is printed beside it. Figures are
+* gathered and printed only after both runs have passed their checks.
 let readings = vector(4)
 set index = 0
+set sample_rise_values = ( )
+set offset_values = ( )
+set mismatch_values = ( )
 foreach vdc 0.05 0.15
   alter vvdc dc = $vdc
   tran 0.5n 2.14u 0 0.5n
+
+  * bias lines where the transient starts, against their diode copies
+  foreach line pbias vcp vcn
+    unlet line_v copy_v
+    let line_v = v(xdut.$line)[0]
+    let copy_v = v(check_$line)[0]
+    if abs(line_v - copy_v) <= check_window
+    else
+      echo "bias check: $line $&line_v V against its diode copy $&copy_v V"
+      quit 1
+    end
+  end
+
+  * OTA outputs at vref while the reset is closed, 10 ns before it opens
+  unlet rst_open
+  meas tran rst_open when v(rst)=0.5 fall=1 from=$cycle_start
+  if rst_open < $cycle_end
+  else
+    echo "reset check: rst does not open in the measured cycle"
+    quit 1
+  end
+  let in_reset = rst_open - 10e-9
+  let in_reset_ns = in_reset * 1e9
+  foreach ota xdut.xch1.ota xdut.xch2.ota
+    unlet ota_v
+    meas tran ota_v find v($ota) at=$&in_reset
+    if abs(ota_v - check_vref) <= check_window
+    else
+      echo "reset check: $ota $&ota_v V at $&in_reset_ns ns against vref $&check_vref V"
+      quit 1
+    end
+  end
+
   * a sequencer that failed to load leaves every phase low, and this fails the run
   meas tran sample_rise when v(sample)=0.5 rise=1
   let sample_rise_ns = sample_rise * 1e9
-  echo "sample_rise_ns = $&sample_rise_ns"
+  set sample_rise_values = ( $sample_rise_values $&sample_rise_ns )
   foreach instant $early $late
     meas tran level1 find v(out1) at=$instant
     meas tran level2 find v(out2) at=$instant
     let mismatch = (level1 - level2) * 1e3
     let offset = (level1 - $vdc) * 1e3
     let readings[$index] = mismatch
-    echo "level_offset_mv = $&offset"
-    echo "mismatch_reading_mv = $&mismatch"
+    set offset_values = ( $offset_values $&offset )
+    set mismatch_values = ( $mismatch_values $&mismatch )
     let index = $index + 1
     set index = $&index
   end
@@ -53,6 +95,16 @@ foreach index 1 2 3
   if abs(readings[$index]) > abs(worst)
     let worst = readings[$index]
   end
+end
+
+foreach value $sample_rise_values
+  echo "sample_rise_ns = $value"
+end
+foreach value $offset_values
+  echo "level_offset_mv = $value"
+end
+foreach value $mismatch_values
+  echo "mismatch_reading_mv = $value"
 end
 echo "mismatch_mv = $&worst"
 .endc

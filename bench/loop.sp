@@ -4,6 +4,7 @@
 .lib cornerRES.lib res_typ
 .include ../design/readout_ota.spice
 .include ../design/readout_bench.spice
+.include $ROOT/bench/bias_check.inc
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -60,8 +61,31 @@ foreach phase 1 2 3 4 5
     alter vofs dc=0
     alter vselrst dc=1
     alter vselclamp dc=1
+    * the reset switch alone holds the output, so a reset that never closes
+    * leaves it at a rail and the check below refuses the run
+    alter rdc=1e12
   end
   op
+
+  * bias lines against their diode copies, and the output at vref in reset
+  foreach line pbias vcp vcn
+    let line_v = -1
+    let line_v = v(xota.$line)
+    let copy_v = v(check_$line)
+    if abs(line_v - copy_v) > check_window
+      echo "bias check: $line $&line_v V against its diode copy $&copy_v V"
+      quit 1
+    end
+  end
+  if $phase = 5
+    let ota_v = -1
+    let ota_v = v(out)
+    if abs(ota_v - check_vref) > check_window
+      echo "bias check: the OTA output in reset is $&ota_v V against vref $&check_vref V"
+      quit 1
+    end
+  end
+
   let level = v(out)
   echo "phase $phase"
   if $phase < 5

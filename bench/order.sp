@@ -1,6 +1,7 @@
 * clamp order: the clamp release swept from before to after the reset end, output level at zero charge
 .include $ROOT/design/readout_bench.spice
 .include $ROOT/bench/sequencer.inc
+.include $ROOT/bench/bias_check.inc
 
 vsup vdd 0 {vdd}
 vvref vref 0 {vref}
@@ -28,6 +29,44 @@ cload2 out2 0 {load}
 .control
 set noaskquit
 tran 0.5n 6020n 0 0.5n
+
+* bias lines where the transient starts, against their diode copies
+foreach line pbias vcp vcn
+  unlet line_v copy_v
+  let line_v = v(xdut.$line)[0]
+  let copy_v = v(check_$line)[0]
+  if abs(line_v - copy_v) <= check_window
+  else
+    echo "bias check: $line $&line_v V against its diode copy $&copy_v V"
+    quit 1
+  end
+end
+
+* OTA outputs at vref while the reset is closed, 10 ns before it opens,
+* in the five swept cycles
+foreach cycle 1 2 3 4 5
+  let cycle_start = 20e-9 + $cycle * 1e-6
+  let cycle_end = cycle_start + 1e-6
+  unlet rst_open
+  meas tran rst_open when v(rst)=0.5 fall=1 from=$&cycle_start
+  if rst_open < cycle_end
+  else
+    echo "reset check: rst does not open in cycle $cycle"
+    quit 1
+  end
+  let in_reset = rst_open - 10e-9
+  let in_reset_ns = in_reset * 1e9
+  foreach ota xdut.xch1.ota xdut.xch2.ota
+    unlet ota_v
+    meas tran ota_v find v($ota) at=$&in_reset
+    if abs(ota_v - check_vref) <= check_window
+    else
+      echo "reset check: $ota $&ota_v V at $&in_reset_ns ns against vref $&check_vref V"
+      quit 1
+    end
+  end
+end
+
 * a sequencer that failed to load leaves every phase low, and this fails the run
 meas tran sample_rise when v(sample)=0.5 rise=1
 let sample_rise_ns = sample_rise * 1e9

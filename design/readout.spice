@@ -8,12 +8,12 @@ XMNB2c nb2 ibias vss vss sg13_lv_nmos w=20.34u l=3u ng=3
 XMNB2d nb2 ibias vss vss sg13_lv_nmos w=20.34u l=3u ng=3
 XMNB2e nb2 ibias vss vss sg13_lv_nmos w=20.34u l=3u ng=3
 XMNB2f nb2 ibias vss vss sg13_lv_nmos w=20.34u l=3u ng=3
-XMNB2Ca pbias vcn nb2 vss sg13_lv_nmos w=17.24u l=1u ng=2
-XMNB2Cb pbias vcn nb2 vss sg13_lv_nmos w=17.24u l=1u ng=2
-XMNB2Cc pbias vcn nb2 vss sg13_lv_nmos w=17.24u l=1u ng=2
-XMNB2Cd pbias vcn nb2 vss sg13_lv_nmos w=17.24u l=1u ng=2
-XMNB2Ce pbias vcn nb2 vss sg13_lv_nmos w=17.24u l=1u ng=2
-XMNB2Cf pbias vcn nb2 vss sg13_lv_nmos w=17.24u l=1u ng=2
+XMNB2Ca pbias vcn nb2 vss sg13_lv_nmos w=17.26u l=1u ng=2
+XMNB2Cb pbias vcn nb2 vss sg13_lv_nmos w=17.26u l=1u ng=2
+XMNB2Cc pbias vcn nb2 vss sg13_lv_nmos w=17.26u l=1u ng=2
+XMNB2Cd pbias vcn nb2 vss sg13_lv_nmos w=17.26u l=1u ng=2
+XMNB2Ce pbias vcn nb2 vss sg13_lv_nmos w=17.26u l=1u ng=2
+XMNB2Cf pbias vcn nb2 vss sg13_lv_nmos w=17.26u l=1u ng=2
 XMNB3a vcp ibias vss vss sg13_lv_nmos w=20.34u l=3u ng=3
 XMPB1a pbias pbias vdd vdd sg13_lv_pmos w=18.5u l=0.5u ng=5
 XMPB1b pbias pbias vdd vdd sg13_lv_pmos w=18.5u l=0.5u ng=5
@@ -21,8 +21,8 @@ XMPB1c pbias pbias vdd vdd sg13_lv_pmos w=18.5u l=0.5u ng=5
 XMPB1d pbias pbias vdd vdd sg13_lv_pmos w=18.5u l=0.5u ng=5
 XMPB1e pbias pbias vdd vdd sg13_lv_pmos w=18.5u l=0.5u ng=5
 XMPB1f pbias pbias vdd vdd sg13_lv_pmos w=18.5u l=0.5u ng=5
-XMPB2a vcn pbias vdd vdd sg13_lv_pmos w=18.5u l=0.5u ng=5
-XMNBCa vcn vcn vss vss sg13_lv_nmos w=0.95u l=2u ng=1
+XMPB2a vcn vcp vdd vdd sg13_lv_pmos w=0.67u l=1u ng=1
+XMNBCa vcn vcn vss vss sg13_lv_nmos w=1.02u l=2u ng=1
 XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=0.67u l=1u ng=1
 .ends readout_bias
 

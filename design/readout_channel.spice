@@ -14,34 +14,34 @@ XMP2a f2 inp tail vdd sg13_lv_pmos w=9.92u l=1u ng=2
 XMP2b f2 inp tail vdd sg13_lv_pmos w=9.92u l=1u ng=2
 XMP2c f2 inp tail vdd sg13_lv_pmos w=9.92u l=1u ng=2
 XMP2d f2 inp tail vdd sg13_lv_pmos w=9.92u l=1u ng=2
-XMNS1a f1 nbias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS1b f1 nbias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS1c f1 nbias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS1d f1 nbias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS2a f2 nbias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS2b f2 nbias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS2c f2 nbias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS2d f2 nbias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNC1a d1 vcn f1 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC1b d1 vcn f1 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC1c d1 vcn f1 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC1d d1 vcn f1 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC2a v1 vcn f2 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC2b v1 vcn f2 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC2c v1 vcn f2 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC2d v1 vcn f2 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
+XMNS1a f1 nbias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS1b f1 nbias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS1c f1 nbias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS1d f1 nbias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS2a f2 nbias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS2b f2 nbias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS2c f2 nbias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS2d f2 nbias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNC1a d1 vcn f1 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC1b d1 vcn f1 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC1c d1 vcn f1 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC1d d1 vcn f1 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC2a v1 vcn f2 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC2b v1 vcn f2 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC2c v1 vcn f2 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC2d v1 vcn f2 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
 XMPM1a m1 d1 vdd vdd sg13_lv_pmos w=3.04u l=0.5u ng=2
 XMPM1b m1 d1 vdd vdd sg13_lv_pmos w=3.04u l=0.5u ng=2
 XMPM2a m2 d1 vdd vdd sg13_lv_pmos w=3.04u l=0.5u ng=2
 XMPM2b m2 d1 vdd vdd sg13_lv_pmos w=3.04u l=0.5u ng=2
-XMPC1a d1 vcp m1 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC1b d1 vcp m1 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC1c d1 vcp m1 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC1d d1 vcp m1 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC2a v1 vcp m2 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC2b v1 vcp m2 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC2c v1 vcp m2 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC2d v1 vcp m2 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
+XMPC1a d1 vcp m1 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC1b d1 vcp m1 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC1c d1 vcp m1 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC1d d1 vcp m1 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC2a v1 vcp m2 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC2b v1 vcp m2 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC2c v1 vcp m2 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC2d v1 vcp m2 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
 XMN5a out v1 vss vss sg13_lv_nmos w=6.32u l=1u ng=2
 XMN5b out v1 vss vss sg13_lv_nmos w=6.32u l=1u ng=2
 XMN5c out v1 vss vss sg13_lv_nmos w=6.32u l=1u ng=2

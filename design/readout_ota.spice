@@ -3,11 +3,11 @@
 .subckt readout_ota inn inp out ibias vdd vss
 XMNB1a ibias ibias vss vss sg13_lv_nmos w=40.68u l=3u ng=6
 XMNB2a nb2 ibias vss vss sg13_lv_nmos w=20.34u l=3u ng=3
-XMNB2Ca pbias vcn nb2 vss sg13_lv_nmos w=17.24u l=1u ng=2
+XMNB2Ca pbias vcn nb2 vss sg13_lv_nmos w=17.26u l=1u ng=2
 XMNB3a vcp ibias vss vss sg13_lv_nmos w=20.34u l=3u ng=3
 XMPB1a pbias pbias vdd vdd sg13_lv_pmos w=18.5u l=0.5u ng=5
-XMPB2a vcn pbias vdd vdd sg13_lv_pmos w=18.5u l=0.5u ng=5
-XMNBCa vcn vcn vss vss sg13_lv_nmos w=0.95u l=2u ng=1
+XMPB2a vcn vcp vdd vdd sg13_lv_pmos w=0.67u l=1u ng=1
+XMNBCa vcn vcn vss vss sg13_lv_nmos w=1.02u l=2u ng=1
 XMPBCa vcp vcp vdd vdd sg13_lv_pmos w=0.67u l=1u ng=1
 XMPTa tail pbias vdd vdd sg13_lv_pmos w=23u l=0.5u ng=5
 XMPTb tail pbias vdd vdd sg13_lv_pmos w=23u l=0.5u ng=5
@@ -22,34 +22,34 @@ XMP2a f2 inp tail vdd sg13_lv_pmos w=9.92u l=1u ng=2
 XMP2b f2 inp tail vdd sg13_lv_pmos w=9.92u l=1u ng=2
 XMP2c f2 inp tail vdd sg13_lv_pmos w=9.92u l=1u ng=2
 XMP2d f2 inp tail vdd sg13_lv_pmos w=9.92u l=1u ng=2
-XMNS1a f1 ibias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS1b f1 ibias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS1c f1 ibias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS1d f1 ibias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS2a f2 ibias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS2b f2 ibias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS2c f2 ibias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNS2d f2 ibias vss vss sg13_lv_nmos w=41.04u l=3u ng=6
-XMNC1a d1 vcn f1 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC1b d1 vcn f1 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC1c d1 vcn f1 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC1d d1 vcn f1 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC2a v1 vcn f2 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC2b v1 vcn f2 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC2c v1 vcn f2 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
-XMNC2d v1 vcn f2 vss sg13_lv_nmos w=11.78u l=1.2u ng=2
+XMNS1a f1 ibias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS1b f1 ibias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS1c f1 ibias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS1d f1 ibias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS2a f2 ibias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS2b f2 ibias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS2c f2 ibias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNS2d f2 ibias vss vss sg13_lv_nmos w=41.1u l=3u ng=6
+XMNC1a d1 vcn f1 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC1b d1 vcn f1 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC1c d1 vcn f1 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC1d d1 vcn f1 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC2a v1 vcn f2 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC2b v1 vcn f2 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC2c v1 vcn f2 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
+XMNC2d v1 vcn f2 vss sg13_lv_nmos w=11.8u l=1.2u ng=2
 XMPM1a m1 d1 vdd vdd sg13_lv_pmos w=3.04u l=0.5u ng=2
 XMPM1b m1 d1 vdd vdd sg13_lv_pmos w=3.04u l=0.5u ng=2
 XMPM2a m2 d1 vdd vdd sg13_lv_pmos w=3.04u l=0.5u ng=2
 XMPM2b m2 d1 vdd vdd sg13_lv_pmos w=3.04u l=0.5u ng=2
-XMPC1a d1 vcp m1 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC1b d1 vcp m1 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC1c d1 vcp m1 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC1d d1 vcp m1 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC2a v1 vcp m2 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC2b v1 vcp m2 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC2c v1 vcp m2 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
-XMPC2d v1 vcp m2 vdd sg13_lv_pmos w=9.6u l=0.5u ng=2
+XMPC1a d1 vcp m1 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC1b d1 vcp m1 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC1c d1 vcp m1 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC1d d1 vcp m1 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC2a v1 vcp m2 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC2b v1 vcp m2 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC2c v1 vcp m2 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
+XMPC2d v1 vcp m2 vdd sg13_lv_pmos w=9.62u l=0.5u ng=2
 XMN5a out v1 vss vss sg13_lv_nmos w=6.32u l=1u ng=2
 XMN5b out v1 vss vss sg13_lv_nmos w=6.32u l=1u ng=2
 XMN5c out v1 vss vss sg13_lv_nmos w=6.32u l=1u ng=2

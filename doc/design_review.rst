@@ -16,7 +16,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
      - The Miller capacitor cut to a quarter keeps 68 to 77 degrees in the amplify phase, so a bench that looks only at that phase passes it. The reset phase (beta near 1 through the reset switch, Cc on the output) is the tight loop.
      - serious
      - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. ``habsize size`` compensates the OTA for the reset phase: 66.7, 67.3 and 64.3 degrees at tt, ss_hot and ff_cold on the extracted layout (``doc/sizing.md``). With the Miller capacitor cut to a quarter the reset margin falls to 3.5 degrees at ff_cold while the amplify phase keeps up to 70.5 degrees, so the reset phase carries the catch, as the plan expected.
-     - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; fault miller_quarter (``tests/faults/miller_quarter.patch``), caught by spec:phase_margin; on the readout's schematic ``bin/habsize bench loop`` reads 63.5, 64.1 and 60.8 degrees of reset margin (``doc/readout.md``)
+     - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; fault miller_quarter (``tests/faults/miller_quarter.patch``), caught by spec:phase_margin; on the readout's schematic ``bin/habsize bench loop`` reads 63.4, 64.1 and 60.7 degrees of reset margin (``doc/readout.md``)
    * - R2
      - The loop runs through Cf inside the extracted readout, so a plain deck cannot cut it for Tian's probe.
      - serious
@@ -26,7 +26,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
      - X swings to 0.93 V with vdc at 0.6 V, where single NMOS switches reach 60 kohm to 1 Mohm and a transmission gate has a dead band.
      - serious
      - vdc is limited to 0.05 V to 0.15 V; gain, settling and level run at both ends.
-     - settle, gain and level benches at vdc 0.05 V and 0.15 V in ``signoff run`` on the schematic (settling at most 171.7 ns at ss_hot); the slow-cold crossing is not run yet
+     - settle, gain and level benches at vdc 0.05 V and 0.15 V in ``signoff run`` on the schematic (settling at most 164.7 ns at ss_hot, with both channels stepped and with out2 alone); the slow-cold crossing is not run yet
    * - R4
      - The gain budget counted only the finite loop gain; switches, the bottom plate of Cc and a low OTA gain add up to -2 %.
      - serious
@@ -45,7 +45,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R7
      - A removed clamp dummy (about 0.5 mV) and an early clamp (common to both channels) cannot reach the 5 mV mismatch row.
      - serious
-     - Our own switch-dummy check and the sequencer's phase-order test catch them; the shifts are measured and written here. A clamp released 40 ns before the reset ends (tick 6, as the fault does) shifts the held level of both channels by 2.17 mV at tt, 1.51 mV at ss_hot and 3.08 mV at ff_cold (``bench/order.sp`` on the schematic, ``doc/readout.md``).
+     - Our own switch-dummy check and the sequencer's phase-order test catch them; the shifts are measured and written here. A clamp released 40 ns before the reset ends (tick 6, as the fault does) shifts the held level of both channels by 2.17 mV at tt, 1.50 mV at ss_hot and 3.07 mV at ff_cold (``bench/order.sp`` on the schematic, ``doc/readout.md``).
      - fault clamp_early (``tests/faults/clamp_early.patch``), caught by ``make sequencer-test`` with 'phase order:'; fault dummy_removed not yet covered (layout issue)
    * - R8
      - Adding the sample switch's kT/C to a .noise result that already holds it counts it twice.
@@ -56,7 +56,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
      - An AC run at the output misses the CDS transfer, and a 1 MHz tone aliases to DC.
      - minor
      - The psrr bench applies the CDS transfer to the tracking-phase rejection.
-     - ``bin/habsize bench psrr`` in ``signoff run``: 14.1 dB to 14.3 dB against the 40 dB stretch row; ``tests/cut.test`` holds the CDS factor (4.18 dB at 1 MHz and 300 ns)
+     - ``bin/habsize bench psrr`` in ``signoff run``: 14.1 dB to 14.3 dB against the 40 dB stretch row; ``tests/cut.test`` holds the CDS factor (4.18 dB at 1 MHz and 300 ns); ``tests/psrr.test`` holds the printed figure against a transient with a 5 mV, 1 MHz tone on vdd through the sequencer, read in the hold window at four tone phases: 14.08 dB against 14.23 dB at tt on the schematic, within 0.5 dB, where a factor of 2 or dt = 640 ns fails
    * - R10
      - ngspice drops ``option temp`` at the ``reset`` that ``alterparam`` needs, with no message.
      - minor
@@ -131,8 +131,8 @@ The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-
    * - F3
      - At 6.0 MHz of amplify crossover, 0.1 % settling takes 193 ns to 195 ns after extraction, against 200 ns.
      - minor
-     - Not met: 5.25 MHz at ss_hot after extraction. ``habsize size`` puts the reset margins first and gives the crossover what is left within 300 uA (``doc/sizing.md``). The reason of the settling row in ``signoff/pending`` names it.
-     - loop bench ``ugf_mhz``; settle bench on the schematic, 171.7 ns at ss_hot after the pbias change below
+     - Not met: 5.29 MHz at ss_hot after extraction. ``habsize size`` puts the reset margins first and gives the crossover what is left within 300 uA (``doc/sizing.md``). The reason of the settling row in ``signoff/pending`` names it.
+     - loop bench ``ugf_mhz``; settle bench on the schematic, 164.7 ns at ss_hot with both patterns after the change of the bias below
    * - F4
      - The sinks and mirror raise the white noise by about 1.9, and their 1/f was left out.
      - minor
@@ -149,7 +149,7 @@ The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-
      - The spec sets the sinks at 1.3 times the tail, because they lose about 7 % against their mirror ratio at their lower VDS. They carry 1.26 to 1.36 times the tail over tt, ss_hot, ff_cold, ss at -40 C and ff at 85 C. The mirrored bias branch MNB2 is cascoded from vcn, so the tail follows the sinks over the corners.
      - ``tests/fold.test``; the settle bench's measured cycle starts from a reset at 0.8 V out after a full-scale cycle, and settles within the row at every corner
 
-The review could not judge the bias start-up from the plan. ``tests/startup.test`` ramps the supply from 0 V to 1.08 V (ss_hot) and to 1.32 V (ff_cold) in 1 us with every node at 0 V, and the sink, cascode and load gates end within 3 mV of the operating point. A copy with the vcn branch left unfed ends with vcn under 130 mV and fails the same comparison.
+The review could not judge the bias start-up from the plan. The first start-up test ramped the supply to 1.08 V (ss_hot) and to 1.32 V (ff_cold) only, and missed the all-off state at ss, -40 C that the review of the channel found (P2 below). ``tests/startup.test`` now holds both cells at three cases with a ramp and a step, and ``make startup-grid`` runs 18 cases and three supply shapes (``doc/readout.md``, Start-up).
 
 Found while sizing with habsize
 -------------------------------
@@ -189,8 +189,8 @@ The six-unit pbias branch, the output load range, the trimmed Ch, the channel's 
    * - P2
      - At ss, -40 C, 1.08 V the bias starts only as leakage charges vcn: the pbias branch's cascode MNB2C takes its gate from vcn, and vcn is fed from a copy of pbias. The review's probe took 16.8 us to full supply current after a 1 us ramp and 32.9 us after a 20 us ramp; with the one-unit branch of the OTA cell the bias had not started after 60 us. No bench sees it, because each starts from a DC operating point; at ss, -40 C the readout's operating point itself lands with pbias and vcp near 0 V.
      - serious
-     - Not fixed in this issue: the fix (MNB2C's gate from a branch copied from ibias, or a weak start-up current into vcn) changes the bias topology of the OTA cell and its layout, and needs its own review. Both start-up tests stay in as listed misses.
-     - ``tests/startup.test``: startup-readout-ss_cold and startup-ota-ss_cold (listed misses), startup-readout at tt, ss_hot and ff_cold (pass)
+     - Fixed by the change of the bias below: MPB2 is a copy of the vcp diode MPBC, so vcn comes from ibias through MNB3 and no longer waits for pbias. The change had its own review (B1 and B2).
+     - ``tests/startup.test``: both cells at ss, -40 C, 1.08 V, ff, 85 C, 1.08 V and tt with a 1 us ramp and a step, every bias line within 2 % of its operating point within 1 us of the supply; the old bias and a copy without MPB2 fail the same test; ``make startup-grid`` (18 cases, three supply shapes, ``doc/readout.md``)
    * - P3
      - A channel driven to four times full scale moves its neighbour's held output by 1.02 mV at ss_hot (0.47 mV at tt), through its collapsing sinks, ibias and the pbias branch. With the one-unit branch it was 7.3 mV to 9.3 mV. Plain full scale on the neighbour moves a channel by 0.02 mV to 0.05 mV.
      - minor
@@ -213,3 +213,38 @@ The six-unit pbias branch, the output load range, the trimmed Ch, the channel's 
      - supply bench
 
 Checked and found sound by the same review: the gain row with the 0 to 5 fF load at every corner and both vdc ends, the level difference at zero charge (-0.03 mV to -0.06 mV), the sample switch without a dummy (its -3 mV to -5 mV is common to both channels), the polarity of the dummies, crosstalk at plain full scale, noise (about 590 uV in a like-for-like run, 8 uV more with the six-unit bias) and settling at every corner and crossing within 174 ns.
+
+Change of the bias: MPB2 copies the vcp diode
+---------------------------------------------
+
+P2 is fixed by a change of the bias topology in both cells. MPB2, which fed the NMOS diode MNBC from a copy of the pbias diode, is now a copy of the vcp diode MPBC (gate vcp, the bias_cp size), so vcn comes from ibias through MNB3, MPBC, MPB2 and MNBC, and pbias needs only vcn. The change adds no device and no current. It was studied on copies of the schematic, then reviewed in one reading given only the requirements and the changed plan, which checked its doubts with short ngspice runs on copies of the schematics. The review found no serious fault in the start-up itself. ``tests/startup.test`` and ``make startup-grid`` hold the start-up (``doc/readout.md``, Start-up).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The old MPB2 passed the pbias kick of a full-scale step into vcn, which shortened the end of the settling when one channel steps alone and lengthened it when both step. The settle bench stepped both channels together only, so it saw one of the two patterns. On copies of the schematic at ss_hot, the review read 151.7 ns (one channel) and 171.7 ns (both) with the old bias, and 164.2 ns and 137.7 ns with the new one: the worst case improves, but it is now the pattern the bench did not run.
+     - serious
+     - The bias change is kept. The settle bench steps both channels in cycle 1 and out2 (the loaded channel) alone in cycle 2 with channel 1 idle, prints t_ns for every stepped output, and the row takes the worst. ``make settle-patterns`` runs the bench with the new bias and with MPB2 back on pbias: at ss_hot the worst is 170.6 ns with the old bias (both channels) and 164.7 ns with the new one (out2 alone); at ff, 85 C, 1.08 V it is 172.4 ns and 145.1 ns, both with both channels stepping (``doc/readout.md``).
+     - settle bench in ``signoff run`` at tt, ss_hot and ff_cold on the schematic, both patterns; ``make settle-patterns``; ``tests/benches.test`` (both patterns on the ideal readout, with hand-worked answers)
+   * - B2
+     - vcp follows vdd by only 0.90, because MNB3 is not cascoded, and MPB2 turns the rest into current, so vcn's supply sensitivity rises from 0.016 to 0.065 V/V. At ff, 85 C, 1.32 V with the output at 0.8 V the NMOS cascode keeps -8 mV of VDS - VDSAT, a case on neither the headroom nor the gain list.
+     - minor
+     - ff and fs at 85 C and 1.32 V join the cases of ``habsize size`` (its estimates and the loop bench of ``-check``), ``tests/headroom.test`` and ``tests/loop.test``. The sink margin of the spec goes from 80 mV to 70 mV, which sets vcn about 9 mV lower through a wider MNBC (1.02/2 um in place of 0.95/2 um). The NMOS cascodes then keep 0.5 mV at ff, 85 C, 1.32 V and 24 mV at fs, 85 C, 1.32 V, with the output at 0.8 V, still short of 50 mV, and the sinks keep 64 mV or more at every case of the test. The gain at the slope points is 71.6 and 72.6 dB at ff and 72.2 and 73.6 dB at fs, 85 C, 1.32 V. Cascoding MNB3 was the other fix offered; it adds a device and a bias gate, and was not needed for the gain row.
+     - ``tests/headroom.test`` at six cases (headroom-design, a listed miss with these figures); ``tests/loop.test`` (ota-gain-ff-hot-high, ota-gain-fs-hot-high); ``habsize size -check`` (``doc/sizing.md``)
+
+Checked with no failing case by the same review: vcn mismatch (4.1 mV sigma over 120 samples, shared by both channels), supply rejection to the output, noise from the bias lines, crosstalk (0.2 uV on out2 for a full-scale charge on channel 1), start-up with ibias arriving 5 us after the supply or ramping over 100 us, the reset margin (within 0.1 deg) and the headroom of the bias devices. The review could not reproduce the false operating point with pbias near 0 V, and noted that with the reset open the OTA output sits at a rail while every bias line reads right.
+
+Found while repairing the bias
+------------------------------
+
+- ngspice's operating-point search fails on the readout at ss, -40 C, at 1.08 V and 1.32 V, and its transient fallback lands on a false point with pbias and vcp near 0 V. The outputs out1 and out2 see only Ch and the open sample switches at DC. One tera-ohm from every node to ground (``.option rshunt=1e12`` in the start-up decks) lets gmin stepping converge in every case of the start-up grid; a ``.nodeset`` at the settled values does not. The benches run without it: at tt, ss_hot and ff_cold the search converges by source stepping onto the true point, and the operating-point check of every bench refuses a false one. The slow-cold crossing of ``habsize verify`` will need the option in the benches too.
+- Every bench now checks the operating point before it prints a figure: pbias, vcp and vcn within 80 mV of copies of their diodes at the branch current, and the OTA outputs within 80 mV of vref while the reset is closed (``doc/readout.md``, Benches). In the loop benches the 10 Mohm DC path that sets the amplify phase's output level also held the output at vref in the reset phase, so a reset that never closed measured the amplify loop and passed the check. The reset phase now opens that path.
+- A random fault draw of the review moved the sample release to tick 24. The settle bench took its final value at the fixed tick 28 and read 180.1 ns at every corner, the release instant. It now finds the sample's falling edge in the simulation and refuses to print t_ns unless the output has stayed in the band for 60 ns before the release; the planted change is refused on the schematic (``tests/benches.test``).
+- ngspice runs its device models on two threads unless ``num_threads`` is set, whatever ``OMP_NUM_THREADS`` says. ``habsize::spice::run`` and sign-off's ``[spice]`` settings now set it to one.

@@ -75,7 +75,7 @@ def draw_readout_ota(layout, sizes):
         draw.matched_chunks(units("mirror", "d1", "m1"), units("mirror", "d1", "m2"), draw.interdigitated_slots)
         + draw.matched_chunks(units("casc_p", "vcp", "d1", "m1"), units("casc_p", "vcp", "v1", "m2"),
                               draw.interdigitated_slots),
-        [units("bias_p", "pbias", "pbias") + units("bias_p", "pbias", "vcn") + units("bias_cp", "vcp", "vcp")]
+        [units("bias_p", "pbias", "pbias") + units("bias_cp", "vcp", "vcn") + units("bias_cp", "vcp", "vcp")]
         + singles(units("tail", "pbias", "tail")) + singles(units("load2", "pbias", "out")),
     ]
 

@@ -33,6 +33,13 @@ set branch 5e-6
 # recovers within the settling time.
 set pbias_units 6
 
+# Every bench holds pbias, vcp and vcn within this of a copy of their diode
+# at the branch current before it measures. ngspice's operating-point search
+# can land on a false point with pbias near 0 V, 0.6 V to 0.8 V away. MNB3
+# sits at a higher VDS than its reference, so vcp reads up to 47 mV under
+# its copy at 85 C and 1.32 V; a tenth of ibias moves vcp by 260 mV.
+set bias_window 0.08
+
 # channel switches, um
 set switches {
     reset  {w 8 l 0.13}
@@ -70,8 +77,12 @@ set sink_ratio 1.3
 set cm_ratio 0.83
 set rz_width 1
 
-# VDS kept over VDSAT by the folding sinks and the PMOS mirror
-set sink_margin 0.08
+# VDS kept over VDSAT by the folding sinks and the PMOS mirror. The sink
+# margin also sets vcn. MNB3 is not cascoded, so vcp and with it vcn rise
+# with the supply, and at 85 C and 1.32 V the NMOS cascodes reach triode at
+# 0.8 V out; 70 mV keeps them 10 mV further from it than 80 mV did, and the
+# sinks keep 60 mV or more at every case of the headroom test.
+set sink_margin 0.07
 set mirror_margin 0.1
 
 # gm/ID at ss, 85 C and length in um; fingers and units as the layout draws

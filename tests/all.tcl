@@ -8,7 +8,8 @@ set argv [lsearch -all -inline -not -exact $argv -nosignoff]
 set whole_run [expr {![llength $argv]}]
 
 file mkdir [file join $root build test tmp]
-set summary [file join $root build test tcltest.out]
+# one summary file a runner, so runners side by side keep their own
+set summary [file join $root build test tcltest-[pid].out]
 file delete $summary
 tcltest::configure -testdir $here -singleproc 1 -outfile $summary \
     -tmpdir [file join $root build test tmp] {*}$argv

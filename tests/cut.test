@@ -99,12 +99,12 @@ proc bench_command {settings args} {
 }
 
 # The command on the readout with ngspice replaced by a script that prints
-# a stored output, for the figure checks
-proc stub_run {name output} {
+# a stored output and exits with the status given
+proc stub_run {name output {status 0}} {
     global work
     set stub [file join $work stub_$name]
     file mkdir $stub
-    write_text [file join $stub ngspice] "#!/bin/sh\ncat '[case_path $output]'\n"
+    write_text [file join $stub ngspice] "#!/bin/sh\ncat '[case_path $output]'\nexit $status\n"
     file attributes [file join $stub ngspice] -permissions 0755
     bench_command [concat [tt_settings [file join $work $name]] [list PATH $stub:$::env(PATH)]] loop
 }
@@ -205,21 +205,125 @@ test cut-wire-garbled {a resistor value that is no number is an error} -body {
 
 # Figures of the command, with ngspice's output stored
 test bench-figures-good {the stored output of one channel, read for both, passes} -body {
-    lassign [stub_run good cut_loop_good.txt] status output
+    lassign [stub_run good cmd_loop_good.txt] status output
     list $status [llength [regexp -all -inline -line {^pm_deg = } $output]]
 } -result {0 10}
 
 test bench-figures-missing {a pm_deg missing from ngspice's output fails the command} -body {
-    stub_run missing cut_loop_missing.txt
+    stub_run missing cmd_loop_missing.txt
 } -match glob -result {1 {habsize: *loop.sp printed pm_deg 4 times, not 5}}
 
 test bench-figures-nan {pm_deg = nan fails the command} -body {
-    stub_run nan cut_loop_nan.txt
+    stub_run nan cmd_loop_nan.txt
 } -result {1 {habsize: figure pm_deg: 'nan' is not a number}}
 
 test bench-figures-garbled {pm_deg = 1.2.3 fails the command} -body {
-    stub_run garbled cut_loop_garbled.txt
+    stub_run garbled cmd_loop_garbled.txt
 } -result {1 {habsize: figure pm_deg: '1.2.3' is not a number}}
+
+# Operating point check as the command reads it
+test bench-held-off {a deck that quits on a bias check fails the command with its lines} -body {
+    stub_run off cmd_loop_off.txt 1
+} -match glob -result {1 {habsize: bias check: the OTA output of in1 0.049765 V against vref 0.3 V; bias check: the OTA output of in2 0.0497651 V against vref 0.3 V (*loop.sp; see *run.log)}}
+
+test bench-held-went-on {a bias check line fails the command even where ngspice went on} -body {
+    stub_run went_on cmd_loop_went_on.txt
+} -match glob -result {1 {habsize: bias check: vcp 0.169 V against its diode copy 0.452 V (*loop.sp; see *run.log)}}
+
+test bench-held-short {four lines held of five in the reset phase fail the command} -body {
+    stub_run held_four cmd_loop_held_four.txt
+} -match glob -result {1 {habsize: *loop.sp held 3, 3, 3, 3, 4 bias lines at its operating points, not 3, 3, 3, 3, 5}}
+
+test bench-held-none {output without the check's count fails the command} -body {
+    stub_run unchecked cmd_loop_unchecked.txt
+} -result {1 {habsize: figure bias_lines_held: not printed}}
+
+test bench-held-garbled {a garbled count of held lines fails the command} -body {
+    stub_run held_garbled cmd_loop_held_garbled.txt
+} -result {1 {habsize: figure bias_lines_held: '3x' is not a number}}
+
+# The check's own lines in a deck of ideal sources: pbias is set at its
+# copy plus an offset, the OTA output of in1 at vref plus an offset
+proc check_run {name pbias_offset ota_offset {edits {}}} {
+    global work
+    set checks [list [list pbias pbias v(line) v(check_pbias) "its diode copy"] \
+        [list ota_in1 "the OTA output of in1" v(ota_in1) check_vref vref]]
+    set lines [list "* bias check of two lines" ".csparam check_window=0.08" ".csparam check_vref=0.3" \
+        "vcopy check_pbias 0 dc 0.5" "vline line 0 dc [expr {0.5 + $pbias_offset}]" \
+        "vota ota_in1 0 dc [expr {0.3 + $ota_offset}]" ".control" "set noaskquit" "op" \
+        {*}[habsize::benches::check_lines $checks] {echo "done = 1"} ".endc" ".end"]
+    set text "[join $lines \n]\n"
+    foreach {from to} $edits {
+        set text [string map [list $from $to] $text]
+    }
+    set folder [file join $work check_$name]
+    set deck [file join $folder check.sp]
+    write_text $deck $text
+    set output [habsize::benches::run_checked $deck $folder 2]
+    dict get [habsize::spice::figures $output done] done
+}
+
+foreach {name pbias ota outcome} {
+    pbias_high 0.081 0 refused
+    pbias_low -0.081 0 refused
+    pbias_in_high 0.079 0 held
+    pbias_in_low -0.079 0 held
+    ota_high 0 0.081 refused
+    ota_low 0 -0.081 refused
+    ota_in_high 0 0.079 held
+    ota_in_low 0 -0.079 held
+} {
+    test bench-check-$name "pbias $pbias V and the OTA output $ota V off are $outcome" -body {
+        set status [catch {check_run $name $pbias $ota} result]
+        expr {$status ? $result : "held"}
+    } -match glob -result [expr {$outcome eq "held" ? "held" : "bias check: * V against * V (*check.sp; see *run.log)"}]
+}
+
+test bench-check-both {both lines off are both named} -body {
+    check_run both 0.1 -0.2
+} -returnCodes error -match glob -result {bias check: pbias 0.6 V against its diode copy 0.5 V; bias check: the OTA output of in1 0.1 V against vref 0.3 V (*)}
+
+test bench-check-no-node {a line whose node is missing is refused} -body {
+    check_run no_node 0 0 {v(line) v(nosuch)}
+} -returnCodes error -match glob -result {bias check: pbias *}
+
+test bench-check-no-window {a deck without check_window refuses every line} -body {
+    check_run no_window 0 0 {{.csparam check_window=0.08} {}}
+} -returnCodes error -match glob -result {bias check: pbias *; bias check: the OTA output of in1 *}
+
+test bench-check-no-include {a missing bias_check.inc fails the deck's writing} -setup {
+    set saved $habsize::benches::bias_include
+    set habsize::benches::bias_include [file join $work no_such_bias_check.inc]
+} -body {
+    habsize::benches::common_lines {} {} {} {} {}
+} -cleanup {
+    set habsize::benches::bias_include $saved
+} -returnCodes error -match glob -result {bias check *no_such_bias_check.inc: not found}
+
+# Bias nets of a flat cell
+proc bias_flat {nets} {
+    set elements [lmap net $nets {
+        dict create name r_$net kind r nodes [list $net vss] model "" tail 1k
+    }]
+    dict create cell top ports {vdd vss vcn} elements $elements
+}
+
+test bench-bias-nodes {inner nets by name, a port as itself, an instance's net by its suffix} -body {
+    habsize::benches::bias_nodes [bias_flat {pbias xbias_vcp other}]
+} -result {pbias xdut.pbias vcp xdut.xbias_vcp vcn vcn}
+
+test bench-bias-nodes-readout {the schematic's lines are the readout's inner nets} -body {
+    lassign [habsize::cut::netlist [schematic_netlist] readout {in1 in2} 0] flat
+    habsize::benches::bias_nodes $flat
+} -result {pbias xdut.pbias vcp xdut.vcp vcn xdut.vcn}
+
+test bench-bias-nodes-missing {a cell without a vcp net is an error} -body {
+    habsize::benches::bias_nodes [bias_flat {pbias}]
+} -returnCodes error -result {cell top has no net vcp for the bias check}
+
+test bench-bias-nodes-two {two nets ending in _vcp are an error} -body {
+    habsize::benches::bias_nodes [bias_flat {pbias xch1_vcp xch2_vcp}]
+} -returnCodes error -result {cell top has no net vcp, and 2 nets end in _vcp (xch1_vcp, xch2_vcp)}
 
 # Command set-up
 test bench-no-header {a missing SIGNOFF_HEADER fails the command} -body {
@@ -290,6 +394,42 @@ test bench-psrr {the psrr bench prints both channels, and the CDS factor at 1 MH
         expr {abs($ac - $factor - $cds) < 0.01}
     }
 } -result {1 1}
+
+# The readout refused: ibias at a tenth moves vcp by about 260 mV and vcn
+# by 170 mV, and a reset that never closes leaves the OTA output at a rail
+proc tenth_ibias {} {
+    global work bench_params
+    set params [file join $work params_tenth.spice]
+    set text [read_text $bench_params]
+    if {[regsub -line {(^\.param\M.*\mibias=)(\S+)} $text {\1{\2/10}} text] != 1} {
+        error "[file tail $bench_params] has no single ibias parameter"
+    }
+    write_text $params $text
+    return $params
+}
+
+foreach bench {loop psrr} {
+    test bench-$bench-tenth "the $bench bench refuses the readout with ibias at a tenth, naming vcp and vcn" -body {
+        lassign [bench_command [tt_settings [file join $work tenth_$bench]] $bench -params [tenth_ibias]] status output
+        puts "bench-$bench-tenth: $output"
+        list $status [string match {*bias check: vcp * V against its diode copy * V*} $output] \
+            [string match {*bias check: vcn * V against its diode copy * V*} $output]
+    } -result {1 1 1}
+}
+
+test bench-loop-reset-open {the loop bench refuses a readout whose reset never closes} -body {
+    set netlist [file join $work reset_open.spice]
+    set text [read_text [schematic_netlist]]
+    if {[regsub -line {^(XMRST ota) rst_on (in vss)} $text {\1 vss \2} text] != 1} {
+        error "the channel has no single XMRST on rst_on"
+    }
+    write_text $netlist $text
+    set settings [dict replace [tt_settings [file join $work reset_open]] SIGNOFF_NETLIST $netlist]
+    lassign [bench_command $settings loop] status output
+    puts "bench-loop-reset-open: $output"
+    list $status [regexp -all {bias check: the OTA output of in[12] [0-9.e+-]+ V against vref 0.3 V} $output] \
+        [regexp {bias check: (pbias|vcp|vcn)} $output]
+} -result {1 2 0}
 
 # One channel with a bias of its own: the same OTA as readout_ota alone, so
 # the cut loop must read what bench/loop.sp reads

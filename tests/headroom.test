@@ -2,7 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 set work [file join $root build test headroom]
 set design_netlist [file join $root design readout_ota.spice]
-set headroom_corners {ss_hot ff_cold ss_cold ff_hot}
+set headroom_corners {ss_hot ff_cold ss_cold ff_hot ff_hot_high fs_hot_high}
 set headroom_limit 0.05
 
 # Groups are the netlist writer's roles, with the four bias roles as one

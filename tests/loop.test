@@ -120,13 +120,53 @@ test ota-ugf-hand {amplify crossover of the OTA at tt against beta gm1 / 2 pi Cm
     list [within $measured $hand 0.25] [format %.2f $measured] [format %.2f $hand]
 } -match glob -result {1 *}
 
-# Outside sign-off: ff at 85 C and 1.08 V
-test ota-gain-ff-hot {DC gain on the slope of the output range is 70 dB or more at ff, 85 C, 1.08 V} -body {
-    set figures [loop_bench [file join $work ff_hot] $design_netlist ff_hot]
-    dict for {name values} $figures {
-        puts "ota-gain-ff-hot: $name $values"
+# Bias check: the bench holds each bias line within bias_window (80 mV) of
+# a copy of its diode. The ideal OTA makes its lines with the same diodes and
+# moves vcn by a set amount.
+proc shifted_ideal {shift} {
+    global work cases
+    set text [read_text [file join $cases ota_ideal.spice]]
+    if {[regsub -line {^\.param vcn_shift=0$} $text ".param vcn_shift=$shift" text] != 1} {
+        error "ota_ideal.spice has no single vcn_shift line"
     }
-    lmap gain [dict get $figures ota_gain_db] {expr {$gain >= 70}}
-} -result {1 1}
+    set path [file join $work ideal_shift$shift.spice]
+    write_text $path $text
+    return $path
+}
+
+foreach {shift outcome} {0.07 measured -0.07 measured 0.09 refused -0.09 refused} {
+    test bias-check-shift$shift "vcn $shift V off its diode copy is $outcome" -body {
+        set status [catch {loop_bench [file join $work shift$shift] [shifted_ideal $shift]} result]
+        expr {$status ? $result : "measured"}
+    } -match glob -result [expr {$outcome eq "measured" ? "measured" : "bias check: vcn * V against its diode copy * V (*"}]
+}
+
+# A tenth of ibias moves vcp by about 260 mV and vcn by 170 mV
+test deck-bias-refused {the bench refuses to measure the design with ibias at a tenth} -body {
+    set bench [bench_variant low_ibias {^ib vdd ibias \{ibias\}$} "ib vdd ibias {ibias / 10}"]
+    habsize::bench::loop $bench [file join $work low_ibias] $design_netlist $bench_params tt
+} -returnCodes error -match glob -result {bias check: * V against its diode copy * V (*}
+
+# In the reset phase only the reset switch holds the output at vref
+test deck-reset-open-refused {the bench refuses the reset phase when the reset switch never closes} -body {
+    set bench [bench_variant reset_open {^    alter vselrst dc=1$} "    alter vselrst dc=0"]
+    habsize::bench::loop $bench [file join $work reset_open] $design_netlist $bench_params tt
+} -returnCodes error -match glob -result {bias check: the OTA output in reset is * V against vref 0.3 V (*}
+
+# Outside sign-off: ff at 85 C and 1.08 V, where the threshold is lowest,
+# and ff and fs at 85 C and 1.32 V, where vcn sits highest (review B2)
+foreach {corner about} {
+    ff_hot      "ff, 85 C, 1.08 V"
+    ff_hot_high "ff, 85 C, 1.32 V"
+    fs_hot_high "fs, 85 C, 1.32 V"
+} {
+    test ota-gain-[string map {_ -} $corner] "DC gain on the slope of the output range is 70 dB or more at $about" -body {
+        set figures [loop_bench [file join $work $corner] $design_netlist $corner]
+        dict for {name values} $figures {
+            puts "ota-gain $corner: $name $values"
+        }
+        lmap gain [dict get $figures ota_gain_db] {expr {$gain >= 70}}
+    } -result {1 1}
+}
 
 cleanupTests

@@ -203,7 +203,7 @@ test cmim-side {a 500 fF MIM capacitor against the quadratic in the kit's area a
 proc estimate_misses {key bench limit kind} {
     set figures [size_estimates]
     set misses {}
-    foreach corner {tt ss_hot ff_cold ff_hot} {
+    foreach corner $habsize::size::check_cases {
         set estimate [number $key [dict get $figures estimates $corner $key]]
         set measured [number $key [{*}$bench [dict get $figures figures $corner]]]
         set apart [expr {$kind eq "fraction" ? abs($estimate / $measured - 1) : abs($estimate - $measured)}]

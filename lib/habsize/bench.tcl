@@ -1,15 +1,21 @@
 # The committed loop bench run at a corner outside sign-off
 
 namespace eval habsize::bench {
+    # the project's root, for the $ROOT of the benches' includes
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
     # Model sections, temperature and supply. The first three are the corners
-    # of signoff/readout.limits.toml; ss_cold and ff_hot lie outside sign-off
-    # and keep typical passives.
+    # of signoff/readout.limits.toml; the others lie outside sign-off and keep
+    # typical passives. At 85 C and 1.32 V vcp and with it vcn sit highest,
+    # which takes the NMOS cascodes closest to triode.
     variable corners {
-        tt      {mos mos_tt cap cap_typ res res_typ temp 27 vdd 1.2}
-        ss_hot  {mos mos_ss cap cap_wcs res res_wcs temp 85 vdd 1.08}
-        ff_cold {mos mos_ff cap cap_bcs res res_bcs temp -40 vdd 1.32}
-        ss_cold {mos mos_ss cap cap_typ res res_typ temp -40 vdd 1.08}
-        ff_hot  {mos mos_ff cap cap_typ res res_typ temp 85 vdd 1.08}
+        tt          {mos mos_tt cap cap_typ res res_typ temp 27 vdd 1.2}
+        ss_hot      {mos mos_ss cap cap_wcs res res_wcs temp 85 vdd 1.08}
+        ff_cold     {mos mos_ff cap cap_bcs res res_bcs temp -40 vdd 1.32}
+        ss_cold     {mos mos_ss cap cap_typ res res_typ temp -40 vdd 1.08}
+        ff_hot      {mos mos_ff cap cap_typ res res_typ temp 85 vdd 1.08}
+        ff_hot_high {mos mos_ff cap cap_typ res res_typ temp 85 vdd 1.32}
+        fs_hot_high {mos mos_fs cap cap_typ res res_typ temp 85 vdd 1.32}
     }
 
     # Figures of the loop bench and how many times each is printed. The
@@ -44,6 +50,7 @@ proc habsize::bench::loop_deck {bench netlist params corner} {
         habsize::fail "bench $bench sets its own supply or temperature, which sign-off sets"
     }
     set values [dict get $corners $corner]
+    set deck [string map [list {$ROOT} $habsize::bench::root] $deck]
     set deck [replace $deck {^\.include \S*readout_ota\.spice$} ".include [file normalize $netlist]"]
     set deck [replace $deck {^\.include \S*readout_bench\.spice$} \
         ".include [file normalize $params]\n.param vdd=[dict get $values vdd]\n.temp [dict get $values temp]"]

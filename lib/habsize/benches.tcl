@@ -9,6 +9,11 @@ namespace eval habsize::benches {
     variable psrr_frequency 1e6
     variable cds_interval 300e-9
     variable psrr_counts {psr_ac_db 1 db_1mhz 1}
+
+    # Bias lines held against the diode copies of bench/bias_check.inc
+    variable bias_lines {pbias vcp vcn}
+    variable bias_include [file join [file dirname [file dirname [file dirname \
+        [file normalize [info script]]]]] bench bias_check.inc]
 }
 
 # The run's settings from sign-off, by lower-case name
@@ -91,10 +96,114 @@ proc habsize::benches::instance {flat} {
     return "xdut [join $nodes] $cell"
 }
 
+# Deck nodes of the bias lines: the cell's own net of each name, or else
+# the one net that ends in _NAME, which an instance inside the cell makes
+proc habsize::benches::bias_nodes {flat} {
+    variable bias_lines
+    set cell [dict get $flat cell]
+    set ports [dict get $flat ports]
+    set nets [dict create]
+    foreach net $ports {
+        dict set nets $net 1
+    }
+    foreach element [dict get $flat elements] {
+        foreach net [dict get $element nodes] {
+            dict set nets $net 1
+        }
+    }
+
+    set nodes [dict create]
+    foreach line $bias_lines {
+        set net $line
+        if {![dict exists $nets $line]} {
+            set found [lsearch -all -inline -glob [dict keys $nets] *_$line]
+            if {![llength $found]} {
+                habsize::fail "cell $cell has no net $line for the bias check"
+            }
+            if {[llength $found] > 1} {
+                habsize::fail "cell $cell has no net $line, and [llength $found] nets end in _$line ([join $found {, }])"
+            }
+            set net [lindex $found 0]
+        }
+        dict set nodes $line [expr {$net in $ports ? $net : "xdut.$net"}]
+    }
+    return $nodes
+}
+
+# Checks of one operating point: each bias line against its diode copy,
+# and each OTA output given against vref
+proc habsize::benches::op_checks {flat outputs} {
+    set checks {}
+    dict for {line node} [bias_nodes $flat] {
+        lappend checks [list $line $line "v($node)" "v(check_$line)" "its diode copy"]
+    }
+    foreach input $outputs {
+        lappend checks [list ota_$input "the OTA output of $input" "v(ota_$input)" check_vref vref]
+    }
+    return $checks
+}
+
+# Control lines that hold every check within check_window, echo each one
+# that is off, and quit before any figure is measured. They follow an op
+# because ac solves its operating point again from the same start and lands
+# where op did, but leaves no DC values to read.
+proc habsize::benches::check_lines {checks} {
+    set lines [list "* operating point check" "let lines_held = 0"]
+    foreach check $checks {
+        lassign $check id name value reference about
+        lappend lines "let line_$id = $value" "let reference_$id = $reference" \
+            "if abs(line_$id - reference_$id) <= check_window" "  let lines_held = lines_held + 1" "else" \
+            "  echo \"bias check: $name \$&line_$id V against $about \$&reference_$id V\"" "end"
+    }
+    lappend lines "if lines_held < [llength $checks]" "  quit 1" "end" {echo "bias_lines_held = $&lines_held"}
+    return $lines
+}
+
+# Runs a deck with its operating points checked; held is the count of
+# checks at each op in turn
+proc habsize::benches::run_checked {deck folder held} {
+    set log [file join $folder run.log]
+    set pattern {^bias check: .*$}
+    if {[catch {habsize::spice::run $deck $folder} output options]} {
+        set reasons {}
+        if {[file readable $log]} {
+            set channel [open $log r]
+            set reasons [regexp -all -inline -line $pattern [read $channel]]
+            close $channel
+        }
+        if {[llength $reasons]} {
+            habsize::fail "[join $reasons {; }] ($deck; see $log)"
+        }
+        return -options $options $output
+    }
+
+    # ngspice went on past a failed check
+    set reasons [regexp -all -inline -line $pattern $output]
+    if {[llength $reasons]} {
+        habsize::fail "[join $reasons {; }] ($deck; see $log)"
+    }
+    set printed [dict get [habsize::spice::figures $output bias_lines_held] bias_lines_held]
+    set matched [expr {[llength $printed] == [llength $held]}]
+    foreach count $printed expected $held {
+        if {$matched && $count != $expected} {
+            set matched 0
+        }
+    }
+    if {!$matched} {
+        habsize::fail "$deck held [join $printed {, }] bias lines at its operating points, not [join $held {, }]"
+    }
+    return $output
+}
+
 # Supplies, phases, the cell, source capacitors, loads and the 10 Mohm DC
 # paths from each OTA output back to its input
 proc habsize::benches::common_lines {flat values cell_path params supply_ac} {
+    variable bias_include
+    if {![file readable $bias_include]} {
+        habsize::fail "bias check $bias_include: not found"
+    }
     set lines [list ".include [dict get $values header]" ".include $cell_path" ".include $params" \
+        ".include $bias_include" \
         ".csparam supply={vdd}" ".csparam reference={vref}" "" \
         "* supplies and references" "vsup vdd 0 dc {vdd}$supply_ac" "vvref vref 0 {vref}" \
         "vvdc vdc 0 {vdc}" "ib vdd ibias {ibias}" "" \
@@ -137,6 +246,7 @@ proc habsize::benches::loop_deck {flat values cell_path params probed} {
         "meas ac crossing when loop_db=0 fall=1" "meas ac phase_deg find loop_deg at=crossing" \
         "let pm = 180 + phase_deg" "let ugf = crossing/1e6" {echo "pm_deg = $&pm"}]
 
+    set amplify_checks [op_checks $flat {}]
     set levels $habsize::bench::loop_levels
     set index 0
     foreach level $levels {
@@ -145,7 +255,8 @@ proc habsize::benches::loop_deck {flat values cell_path params probed} {
         foreach input $inputs {
             lappend lines "alter vofs_$input dc=\$&offset"
         }
-        lappend lines "op" "let level = v(ota_$probed)" {echo "out_v = $&level"} {*}$measure \
+        lappend lines "op" {*}[check_lines $amplify_checks] "let level = v(ota_$probed)" \
+            {echo "out_v = $&level"} {*}$measure \
             {echo "ugf_mhz = $&ugf"}
         if {$index == 1 || $index == [llength $levels]} {
             lappend lines {echo "ota_gain_end_db = $&gain_db"}
@@ -154,11 +265,14 @@ proc habsize::benches::loop_deck {flat values cell_path params probed} {
         }
     }
 
-    lappend lines "" "* reset phase"
+    # The reset switch must be the only DC path of the reset phase, so that a
+    # reset that never closes leaves the OTA output at a rail for the check
+    lappend lines "" "* reset phase, DC paths opened"
     foreach input $inputs {
-        lappend lines "alter vofs_$input dc=0"
+        lappend lines "alter vofs_$input dc=0" "alter rdc_$input = 1e12"
     }
-    lappend lines "alter vrst dc=\$&supply" "alter vclamp dc=\$&supply" "op" {*}$measure \
+    lappend lines "alter vrst dc=\$&supply" "alter vclamp dc=\$&supply" "op" \
+        {*}[check_lines [op_checks $flat $inputs]] {*}$measure \
         {echo "reset_ugf_mhz = $&ugf"} ".endc" ".end"
     return "[join $lines \n]\n"
 }
@@ -174,7 +288,9 @@ proc habsize::benches::psrr_deck {flat values cell_path params} {
         set output [output_of $flat [lindex $entry 0]]
         lappend lines "rhold_$output $output vdc 1G"
     }
-    lappend lines "" ".control" "set noaskquit" "ac lin 1 $psrr_frequency $psrr_frequency" \
+    lappend lines "" ".control" "set noaskquit" "op" \
+        {*}[check_lines [op_checks $flat [lmap entry [dict get $flat added] {lindex $entry 0}]]] \
+        "ac lin 1 $psrr_frequency $psrr_frequency" \
         "let cds = 2*sin(pi*$psrr_frequency*$cds_interval)"
     foreach entry [dict get $flat added] {
         set output [output_of $flat [lindex $entry 0]]
@@ -198,11 +314,17 @@ proc habsize::benches::counted {figures counts deck} {
 
 # Loop gain at each input in its own run; returns input and figures pairs
 proc habsize::benches::loop {values cell inputs params} {
+    variable bias_lines
     set params [check_params $params]
     set folder [dict get $values dir]
     lassign [habsize::cut::netlist [dict get $values netlist] $cell $inputs] flat text
     set cell_path [file join $folder [dict get $flat cell]_cut.spice]
     habsize::write_file $cell_path $text
+
+    # bias lines at each output level, and the OTA outputs too in reset
+    set lines [llength $bias_lines]
+    set held [lrepeat [llength $habsize::bench::loop_levels] $lines]
+    lappend held [expr {$lines + [llength [dict get $flat added]]}]
 
     set counts $habsize::bench::loop_counts
     set result {}
@@ -211,7 +333,7 @@ proc habsize::benches::loop {values cell inputs params} {
         set run [file join $folder loop_$input]
         set deck [file join $run loop.sp]
         habsize::write_file $deck [loop_deck $flat $values $cell_path $params $input]
-        set figures [habsize::spice::figures [habsize::spice::run $deck $run] [dict keys $counts]]
+        set figures [habsize::spice::figures [run_checked $deck $run $held] [dict keys $counts]]
         lappend result $input [counted $figures $counts $deck]
     }
     return $result
@@ -220,6 +342,7 @@ proc habsize::benches::loop {values cell inputs params} {
 # Supply rejection of every channel in one run, in the order of the inputs
 proc habsize::benches::psrr {values cell inputs params} {
     variable psrr_counts
+    variable bias_lines
     set params [check_params $params]
     set folder [dict get $values dir]
     lassign [habsize::cut::netlist [dict get $values netlist] $cell $inputs 0] flat text
@@ -230,7 +353,8 @@ proc habsize::benches::psrr {values cell inputs params} {
     set deck [file join $run psrr.sp]
     habsize::write_file $deck [psrr_deck $flat $values $cell_path $params]
     set counts [dict map {name count} $psrr_counts {expr {$count * [llength $inputs]}}]
-    set figures [habsize::spice::figures [habsize::spice::run $deck $run] [dict keys $counts]]
+    set held [expr {[llength $bias_lines] + [llength [dict get $flat added]]}]
+    set figures [habsize::spice::figures [run_checked $deck $run $held] [dict keys $counts]]
     counted $figures $counts $deck
 }
 

@@ -8,7 +8,7 @@ namespace eval habsize::netlist {
         bias_mc MNB2C {pbias vcn nb2 vss}
         bias_m  MNB3 {vcp ibias vss vss}
         bias_p  MPB1 {pbias pbias vdd vdd}
-        bias_p  MPB2 {vcn pbias vdd vdd}
+        bias_cp MPB2 {vcn vcp vdd vdd}
         bias_cn MNBC {vcn vcn vss vss}
         bias_cp MPBC {vcp vcp vdd vdd}
         tail    MPT  {tail pbias vdd vdd}

@@ -5,8 +5,11 @@ namespace eval habsize::size {
     # temperature and MIM corner are the loop bench's corners of that name
     variable cases {
         tt vdd  ss_hot vdd_min  ff_cold vdd_max  ss_cold vdd_min  ff_hot vdd_min
+        ff_hot_high vdd_max  fs_hot_high vdd_max
     }
     variable design_case ss_hot
+    # cases where -check runs the loop bench beside the estimates
+    variable check_cases {tt ss_hot ff_cold ff_hot ff_hot_high fs_hot_high}
     # source-bulk voltages of the tables; cascodes and the pair sit between them
     variable body_biases {0 0.3 0.6 0.9}
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
@@ -384,7 +387,7 @@ proc habsize::size::loop_solution {values omega input} {
         mirror {m1 d1 ""}     mirror {m2 d1 ""}
         casc_p {d1 "" m1}     casc_p {v1 "" m2}
         stage2 {out v1 ""}    load2  {out pbias ""}
-        bias_p {pbias pbias ""}  bias_p {"" pbias ""}
+        bias_p {pbias pbias ""}
     }
     foreach {role terminals} $devices {
         lassign $terminals d g s
@@ -893,9 +896,10 @@ proc habsize::size::channel {spec kit_values source} {
 }
 
 # Bench parameters of the channel around the OTA: sides of the kit's MIM
-# capacitors, switch sizes, the output load and the nominal values from which
-# the benches take their ideal gain
-proc habsize::size::bench_text {spec kit_values source} {
+# capacitors, switch sizes, the output load, the nominal values from which
+# the benches take their ideal gain, and the bias diodes that the benches
+# copy to check the bias lines at their operating point
+proc habsize::size::bench_text {spec kit_values source sizes} {
     set lines [list "* readout bench parameters" \
         "* written by habsize size from $source; edit the spec, not this file"]
     lappend lines ".param vref=[dict get $spec vref] vdc=[dict get $spec vdc] ibias=[format %.6g [dict get $spec ibias]]"
@@ -917,5 +921,14 @@ proc habsize::size::bench_text {spec kit_values source} {
     }
     lappend lines ".param [join $nominal]" \
         ".param load=[format %.6g [dict get $spec load]] load_max=[format %.6g [dict get $spec load_max]]"
+
+    # pbias, vcp and vcn each come from a diode at the branch current
+    set diodes {}
+    foreach role {bias_p bias_cp bias_cn} {
+        set device [dict get $sizes devices $role]
+        lappend diodes "${role}_w=[dict get $device w]u" "${role}_l=[dict get $device l]u" "${role}_ng=[dict get $device ng]"
+    }
+    lappend lines ".param branch=[format %.6g [dict get $spec branch]] bias_window=[format %.6g [dict get $spec bias_window]]" \
+        ".param [join $diodes]"
     return "[join $lines \n]\n"
 }

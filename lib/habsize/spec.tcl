@@ -5,7 +5,7 @@ namespace eval habsize::spec {
     variable settings {
         kit word cell word
         csrc farad cf farad cc farad ch farad load farad load_max farad shunt farad
-        vdd volt vdd_min volt vdd_max volt vref volt vdc volt ibias ampere branch ampere pbias_units count
+        vdd volt vdd_min volt vdd_max volt vref volt vdc volt ibias ampere branch ampere pbias_units count bias_window volt
         switches dict inverters dict
         crossover hertz pm_amplify degree pm_reset degree pm_others degree pm_guard degree gain_db decibel
         headroom volt load2_vdsat volt sink_ratio ratio supply ampere

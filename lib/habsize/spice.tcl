@@ -23,7 +23,12 @@ proc habsize::spice::run {deck folder {kit ihp-sg13g2}} {
         habsize::fail "deck $deck: not found"
     }
     file mkdir $folder
-    file copy -force [kit_init $kit] [file join $folder .spiceinit]
+    # ngspice runs two threads unless told, whatever OMP_NUM_THREADS says
+    set init [file join $folder .spiceinit]
+    file copy -force [kit_init $kit] $init
+    set channel [open $init a]
+    puts $channel "set num_threads=1"
+    close $channel
     set deck [file normalize $deck]
     set saved [pwd]
     set ::env(PDK) $kit
@@ -39,6 +44,11 @@ proc habsize::spice::run {deck folder {kit ihp-sg13g2}} {
     puts -nonewline $channel $output
     close $channel
     if {$status} {
+        # a deck that refuses to measure says why on a line of its own
+        set reasons [regexp -all -inline -line {^[a-z]+ check: .*$} $output]
+        if {[llength $reasons]} {
+            habsize::fail "[join $reasons {; }] ($deck; see $log)"
+        }
         habsize::fail "ngspice failed on $deck; see $log"
     }
     foreach line [split $output \n] {

@@ -1,19 +1,30 @@
-* readout_ota bias start-up from a supply ramp, in unity feedback; the test fills in the @ fields
+* readout_ota bias start-up from a supply ramp or step, in unity feedback; the test fills in the @ fields
 .lib cornerMOSlv.lib @MOS@
 .lib cornerCAP.lib @CAP@
 .lib cornerRES.lib @RES@
 .include @NETLIST@
 .temp @TEMP@
+@SHUNT@
 
-* op takes the dc values; the transient starts every node at 0 V and ramps
-* the supply and vref in 1 us
-vsup vdd 0 dc @VDD@ pwl(0 0 1u @VDD@)
-vvref vref 0 dc 0.3 pwl(0 0 1u 0.3)
+* op takes the dc values; the transient starts every node at 0 V and brings
+* the supply and vref up along the pwl
+vsup vdd 0 dc @VDD@ pwl(0 0 @RISE@ @VDD@)
+vvref vref 0 dc 0.3 pwl(0 0 @RISE@ 0.3)
 ib vdd ibias 10u
 vofs out fb 0
 xota fb vref out ibias vdd 0 readout_ota
 
+* lone copies of the bias diodes at their own currents, on a steady supply
+vreplica replica_vdd 0 @VDD@
+@REPLICAS@
+ireplica_ibias replica_vdd replica_ibias 10u
+ireplica_vcn replica_vdd replica_vcn 5u
+ireplica_pbias replica_pbias 0 5u
+ireplica_vcp replica_vcp 0 5u
+
 .control
+* ngspice runs two threads unless told otherwise
+set num_threads=1
 op
 let ibias = v(ibias)
 let vcn = v(xota.vcn)
@@ -23,17 +34,25 @@ echo "op_ibias_v = $&ibias"
 echo "op_vcn_v = $&vcn"
 echo "op_vcp_v = $&vcp"
 echo "op_pbias_v = $&pbias"
+let ibias = v(replica_ibias)
+let vcn = v(replica_vcn)
+let vcp = v(replica_vcp)
+let pbias = v(replica_pbias)
+echo "replica_ibias_v = $&ibias"
+echo "replica_vcn_v = $&vcn"
+echo "replica_vcp_v = $&vcp"
+echo "replica_pbias_v = $&pbias"
 
-* 4 us at steps of at most 5 ns
-tran 5n 4u 0 5n uic
-let last = length(time) - 1
-let ibias = v(ibias)[last]
-let vcn = v(xota.vcn)[last]
-let vcp = v(xota.vcp)[last]
-let pbias = v(xota.pbias)[last]
-echo "end_ibias_v = $&ibias"
-echo "end_vcn_v = $&vcn"
-echo "end_vcp_v = $&vcp"
-echo "end_pbias_v = $&pbias"
+* the op-only run of the grid leaves the transient out
+if @TRANSIENT@
+  tran 1n @STOP@ 0 @MAXSTEP@ uic
+  let ibias = v(ibias)
+  let vcn = v(xota.vcn)
+  let vcp = v(xota.vcp)
+  let pbias = v(xota.pbias)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata bias.dat ibias vcn vcp pbias
+end
 .endc
 .end

@@ -34,7 +34,52 @@ The switches are single NMOS devices, which is why vdc is limited to 0.05 V to 0
 
 The port order of `.subckt readout` is vdd, vss, ibias, vref, vdc, in1, in2, out1, out2, rst, clamp, sample. The load on out1 and out2 is stated because it sits in parallel with Ch while the sample switch is closed: 5 fF moves the gain by 0.33 %. The nominal 2.5 fF is counted in Ch, and the gain and settle benches run channel 1 with no load and channel 2 with 5 fF.
 
-The bias block `readout_bias` is the bias of `readout_ota`, with one change. The stage-2 loads of both channels (32 units of 25/0.7 um each) hang on pbias, and a full-scale step at the outputs kicks pbias by about 25 mV through their gate-drain capacitance. With the 5 uA pbias diode of the OTA cell, pbias recovered with a time constant near 100 ns, and settling took 253 ns at tt and 254 ns at ss_hot. Holding only the load gates on an ideal copy of pbias gave 178 ns at ss_hot, holding only the tail gates 252 ns, so it is the load current that disturbs the output. The pbias branch (MNB2, its cascode MNB2C and the diode MPB1) of the shared bias therefore has six units (`pbias_units` in the spec, 30 uA), and settling is 152 ns at tt and 172 ns at ss_hot. The bias then draws about 50 uA, 25 uA per channel. These runs were made on the schematic with ngspice before the change was built (decks not kept).
+The bias block `readout_bias` is the bias of `readout_ota`, with one change. The stage-2 loads of both channels (32 units of 25/0.7 um each) hang on pbias, and a full-scale step at the outputs kicks pbias by about 25 mV through their gate-drain capacitance. With the 5 uA pbias diode of the OTA cell, pbias recovered with a time constant near 100 ns, and settling took 253 ns at tt and 254 ns at ss_hot. Holding only the load gates on an ideal copy of pbias gave 178 ns at ss_hot, holding only the tail gates 252 ns, so it is the load current that disturbs the output. The pbias branch (MNB2, its cascode MNB2C and the diode MPB1) of the shared bias therefore has six units (`pbias_units` in the spec, 30 uA), which brought settling to 152 ns at tt and 172 ns at ss_hot with both channels stepping. The bias then draws about 50 uA, 25 uA per channel. These runs were made on the schematic with ngspice before the six units were built (decks not kept), and before the change of the bias described under Start-up.
+
+## Start-up
+
+The bias comes up from ibias along one chain. MNB1 is the diode on the 10 uA input, and MNB3 copies its current into the PMOS diode MPBC, which sets vcp. MPB2 is a copy of MPBC on the same gate and feeds the NMOS diode MNBC, which sets vcn. The pbias branch comes last: MNB2 pulls its current through the cascode MNB2C, whose gate is vcn, out of the PMOS diode MPB1. No line needs a line further down the chain, so the bias has no off state to sit in. Before this change MPB2 was a copy of MPB1 with its gate on pbias, so vcn waited for pbias and pbias waited for vcn. At ss, -40 C, 1.08 V that bias stayed off after a 1 us ramp for 16.6 us in the readout and 25.7 us in the OTA cell, until leakage had charged vcn.
+
+`tests/startup.test` starts each cell with every node at 0 V and the 10 uA already flowing into ibias, and brings the supply up by a 1 us ramp or by a 1 ns step. `readout_ota` runs in unity feedback and the readout with both channels in their reset phase. The cases are ss, -40 C, 1.08 V, ff, 85 C, 1.08 V and tt, 27 C, 1.2 V, all with typical passives, so the test makes 12 runs of the design. A run passes when ibias, vcn, vcp and pbias all meet these limits:
+
+| Check | Limit |
+|---|---|
+| Each line against its operating point, at every time step from 1 us after the supply is up | 2 % |
+| Operating point against the end of the transient, 10 us after the supply is up | 0.2 % |
+| Movement of the transient over its last 5 us | 0.2 % |
+| Operating point against a lone copy of the line's diode at its own current (10 uA for MNB1, 5 uA for MPBC, MNBC and one unit of MPB1) | 10 % |
+
+The last three rows make sure that the operating point used as the reference is the true one. An operating point in the off state, or the false point described below, lies hundreds of millivolts from the diode copies, and one that the transient never reaches is not the point the circuit settles to. Two copies of the design, made by the test, must fail the same checks at ss, -40 C, 1.08 V in both cells. In the old bias (MPB2 back on pbias with the bias_p size of `design/readout_ota.sizes.json`), vcn and pbias are still off 10 us after the ramp and after the step. In a copy without MPB2, the operating point itself has vcn off. The 18 runs of the test took between 1.1 and 1.8 CPU minutes in three runs of `tclsh tests/all.tcl -nosignoff -file startup.test` on the working tree over commit da82233, depending on the load of the machine.
+
+The plain .op can't be trusted on the readout at -40 C. Its outputs out1 and out2 see only Ch and the open sample switches at DC, so gmin and source stepping fail, and ngspice's transient fallback then returns a false point with pbias and vcp near 0 V (the grid below). The decks therefore set `.option rshunt=1e12`, which puts 1 TOhm from every node to ground. With it .op converges by gmin stepping in every run and matches the settled transient, and the shunts draw about 1 pA per node against branch currents of 5 uA. A .nodeset at the settled values does not help without the shunts, and the decks use none. Every deck also sets `num_threads=1`, because ngspice runs two threads unless told otherwise.
+
+`make startup-grid` runs the same checks on both cells at 18 cases (tt, ss and ff at -40, 27 and 85 C and at 1.08 V and 1.32 V, typical passives) and three supply shapes (1 us ramp, 100 us ramp, 1 ns step). Each run has its own folder under `build/startup_grid/`, and four ngspice processes run at a time. Each transient runs 10 us past the end of the rise, with time steps of at most 5 ns for the 1 us ramp and the step and 50 ns for the 100 us ramp. Times are those of the first time step inside the band, so they are late by at most one step.
+
+The table below is written by `make startup-grid` and was last run on 2026-12-24 on the working tree over commit da82233. Its 144 ngspice runs took 2.5 minutes, 4 at a time, and 9.5 CPU minutes. An entry is the time in us from the supply reaching its final value until the slowest bias line, named, stays within 2 % of the operating point. An entry of 0 means that every line was inside when the supply was up, and it gives the largest deviation of any line from then on. The last two columns are for the plain .op, without the shunt resistors. They say whether it converged without ngspice's transient fallback and whether it matched the end of all three transients to 0.2 %. Every line of every run is in `build/startup_grid/settle.csv`.
+
+| Case | OTA cell, 1 us ramp | OTA cell, 100 us ramp | OTA cell, step | readout, 1 us ramp | readout, 100 us ramp | readout, step | OTA cell, plain .op | readout, plain .op |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 C, 1.08 V | 0 (0.34 % pbias) | 0 (0.00 % pbias) | 0.24 (pbias) | 0 (0.58 % vcn) | 0 (0.01 % vcn) | 0.33 (vcp) | converged, true | converged, true |
+| tt, -40 C, 1.32 V | 0 (0.30 % pbias) | 0 (0.00 % pbias) | 0.21 (pbias) | 0 (0.62 % vcn) | 0 (0.01 % vcn) | 0.28 (vcp) | converged, true | converged, true |
+| tt, 27 C, 1.08 V | 0 (0.37 % vcp) | 0 (0.00 % vcp) | 0.23 (pbias) | 0 (0.71 % vcn) | 0 (0.01 % vcn) | 0.31 (vcp) | converged, true | converged, true |
+| tt, 27 C, 1.32 V | 0 (0.33 % pbias) | 0 (0.00 % pbias) | 0.20 (pbias) | 0 (0.75 % vcn) | 0 (0.01 % vcn) | 0.24 (vcn) | converged, true | converged, true |
+| tt, 85 C, 1.08 V | 0 (0.42 % vcp) | 0 (0.00 % vcp) | 0.21 (pbias) | 0 (0.89 % vcn) | 0 (0.01 % vcn) | 0.27 (vcn) | converged, true | converged, true |
+| tt, 85 C, 1.32 V | 0 (0.37 % vcn) | 0 (0.00 % pbias) | 0.18 (pbias) | 0 (0.87 % vcn) | 0 (0.01 % vcn) | 0.27 (vcn) | converged, true | converged, true |
+| ss, -40 C, 1.08 V | 0 (0.36 % pbias) | 0 (0.00 % pbias) | 0.28 (pbias) | 0 (0.60 % vcp) | 0 (0.01 % vcn) | 0.37 (vcp) | converged, true | fallback, false point |
+| ss, -40 C, 1.32 V | 0 (0.32 % pbias) | 0 (0.00 % pbias) | 0.24 (pbias) | 0 (0.59 % vcn) | 0 (0.01 % vcn) | 0.32 (vcp) | converged, true | fallback, false point |
+| ss, 27 C, 1.08 V | 0 (0.43 % vcp) | 0 (0.00 % vcp) | 0.26 (pbias) | 0 (0.88 % vcp) | 0 (0.01 % vcp) | 0.37 (vcp) | converged, true | converged, true |
+| ss, 27 C, 1.32 V | 0 (0.35 % pbias) | 0 (0.00 % pbias) | 0.23 (pbias) | 0 (0.71 % vcn) | 0 (0.01 % vcn) | 0.29 (vcp) | converged, true | converged, true |
+| ss, 85 C, 1.08 V | 0 (0.51 % vcp) | 0 (0.00 % vcp) | 0.24 (pbias) | 0 (1.30 % vcp) | 0 (0.01 % vcp) | 0.32 (vcp) | converged, true | converged, true |
+| ss, 85 C, 1.32 V | 0 (0.37 % pbias) | 0 (0.00 % pbias) | 0.21 (pbias) | 0 (0.84 % vcn) | 0 (0.01 % vcn) | 0.27 (vcn) | converged, true | converged, true |
+| ff, -40 C, 1.08 V | 0 (0.31 % pbias) | 0 (0.00 % pbias) | 0.21 (pbias) | 0 (0.61 % vcn) | 0 (0.01 % vcn) | 0.29 (vcp) | converged, true | converged, true |
+| ff, -40 C, 1.32 V | 0 (0.29 % vcn) | 0 (0.00 % vcn) | 0.18 (pbias) | 0 (0.66 % vcn) | 0 (0.01 % vcn) | 0.22 (vcn) | converged, true | converged, true |
+| ff, 27 C, 1.08 V | 0 (0.34 % pbias) | 0 (0.00 % pbias) | 0.20 (pbias) | 0 (0.73 % vcn) | 0 (0.01 % vcn) | 0.23 (vcn) | converged, true | converged, true |
+| ff, 27 C, 1.32 V | 0 (0.34 % vcn) | 0 (0.00 % vcn) | 0.17 (pbias) | 0 (0.80 % vcn) | 0 (0.01 % vcn) | 0.24 (vcn) | converged, true | converged, true |
+| ff, 85 C, 1.08 V | 0 (0.36 % vcp) | 0 (0.00 % pbias) | 0.18 (pbias) | 0 (0.88 % vcn) | 0 (0.01 % vcn) | 0.28 (vcp) | converged, true | converged, true |
+| ff, 85 C, 1.32 V | 0 (0.39 % vcn) | 0 (0.00 % vcn) | 0.15 (pbias) | 0 (0.92 % vcn) | 0 (0.01 % vcn) | 0.28 (vcn) | converged, true | converged, true |
+| Worst | 0 (0.51 % vcp, ss, 85 C, 1.08 V) | 0 (0.00 % vcp, ss, 85 C, 1.08 V) | 0.28 (pbias, ss, -40 C, 1.08 V) | 0 (1.30 % vcp, ss, 85 C, 1.08 V) | 0 (0.01 % vcn, ff, 85 C, 1.32 V) | 0.37 (vcp, ss, 27 C, 1.08 V) | | |
+
+Every run passes the checks of `tests/startup.test`. With the shunt resistors .op converged without the transient fallback in all 108 runs. Without them it fell back in 2 of the 36 cases (readout at ss, -40 C, 1.08 V, readout at ss, -40 C, 1.32 V) and landed on a false point in 2 (readout at ss, -40 C, 1.08 V, readout at ss, -40 C, 1.32 V).
 
 ## Phase sequencer
 
@@ -55,7 +100,7 @@ The bias block `readout_bias` is the bias of `readout_ota`, with one change. The
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `bench/settle.sp` | full-scale charge in two cycles, the metering step scaled so that 250 fC arrive at every capacitor corner; time from the xfer edge to the last entry into 0.1 % of the step, at the output while sampling, vdc 0.05 V and 0.15 V | t_ns (4 values) |
+| `bench/settle.sp` | full-scale charge on both channels in cycles 0 and 1, and on out2 alone in cycle 2 with channel 1 idle, the metering step scaled so that 250 fC arrive at every capacitor corner; time from the xfer edge to the last entry into 0.1 % of the step, with the final value taken 1 ns before the sample's own falling edge, vdc 0.05 V and 0.15 V | t_ns (6 values), step_mv, sample_fall_ns |
 | `bench/gain.sp` | 25 % and 75 % of full scale through the bench's own cap_cmim in cycles 2 and 3; slope against Csrc/Cf x Cc/(Cc + Ch) from the nominal values, read 40 ns after tick 28 and 10 ns before tick 6 of the next cycle, both vdc ends; also 10 ns before the sample release, while the output still tracks X | error_pct (8 values), error_signed_pct, gain_mv_fc, error_tracking_pct |
 | `bench/level.sp` | zero charge, out1 - out2 at the same two instants and both vdc ends; the reading of largest magnitude is the sample's value | mismatch_mv, mismatch_reading_mv, level_offset_mv |
 | `bench/supply.sp` | full-scale charge, supply current over the second cycle (bias and ibias included), halved | channel_ua |
@@ -63,45 +108,65 @@ The bias block `readout_bias` is the bias of `readout_ota`, with one change. The
 | `bin/habsize bench loop` | Tian's probe at each channel's input, cut inside the readout's netlist (findings R1 and R2): amplify phase at four output levels and reset phase | pm_deg, ugf_mhz, ota_gain_db, ota_gain_end_db, reset_ugf_mhz |
 | `bin/habsize bench psrr` | AC from vdd to each output in the tracking phase, with the CDS transfer 2 sin(pi f dt) at 1 MHz and dt = 300 ns | db_1mhz, psr_ac_db |
 
-Every bench that uses the sequencer measures the first sample edge, so a sequencer library that failed to load stops the run instead of leaving all phases low. `tests/benches.test` runs each deck on an ideal readout (`tests/cases/readout_ideal.spice`) whose answers were worked out by hand, and `tests/cut.test` holds the netlist cut and the command benches.
+Every bench that uses the sequencer measures the first sample edge, so a sequencer library that failed to load stops the run instead of leaving all phases low.
+
+Before a bench prints any figure it checks the operating point it started from. `bench/bias_check.inc` places copies of the three bias diodes (MPB1 for pbias, MPBC for vcp, MNBC for vcn), each at the 5 uA branch current and on a supply of its own, and every bench holds the readout's pbias, vcp and vcn within 80 mV (`bias_window` in the spec) of their copies. The transient benches also hold both OTA outputs within 80 mV of vref 10 ns before the reset opens in every cycle they read, and the loop bench holds them in its reset phase, where the reset switch is the only DC path. A bench that finds a line off prints the line, its value and its reference, and stops without a figure, so the row fails. On the schematic the lines sit within 4 mV (pbias), 38 mV (vcp) and 22 mV (vcn) of their copies at the three sign-off corners, and at most 47 mV (vcp at ff, 85 C, 1.32 V) at the other cases of `habsize size`. A tenth of ibias moves pbias by 87 mV, vcp by 259 mV and vcn by 166 mV, and the false operating point of the start-up section is 0.6 V to 0.8 V away. `tests/benches.test`, `tests/cut.test` and `tests/loop.test` plant a line 70 mV and 90 mV off on both sides, ibias at a tenth and a reset that never closes, and see each bench refuse or measure as it should.
+
+The settle bench takes the sample's falling edge of each measured cycle from the simulation and judges the 0.1 % band only up to it. It refuses to print t_ns unless the output has stayed in the band for 60 ns (`hold_min`) when the sample opens. With the sample released at tick 24 instead of 28, the old bench read 180.1 ns at every corner, the release instant itself. The planted change (`tests/cases/settle_early_release.patch`, applied to a copy of the sequencer) is refused on the schematic at tt, where out2 alone has been settled for 53 ns when the sample opens. `tests/benches.test` runs each deck on an ideal readout (`tests/cases/readout_ideal.spice`) whose answers were worked out by hand, and `tests/cut.test` holds the netlist cut and the command benches.
 
 ## Figures on the schematic
 
-From `signoff run signoff/readout.toml` on 2026-12-24 (schematic of the readout; 30 mismatch samples at tt):
+From `signoff run signoff/readout.toml` in the `make test` run of this change (2026-12-24; schematic of the readout; 30 mismatch samples at tt):
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Settling, t_ns, worst | 152.2 | 171.7 | 128.5 | 200 |
-| Gain error, error_signed_pct, no load | +0.06 to +0.07 | +0.09 | +0.01 to +0.02 | magnitude 1 |
-| Gain error, error_signed_pct, 5 fF load | -0.27 | -0.21 to -0.22 | -0.35 to -0.37 | magnitude 1 |
-| Absolute gain, mV/fC | 1.330 to 1.334 | 1.330 to 1.335 | 1.328 to 1.334 | none |
-| Supply per channel, uA | 285.0 | 284.2 | 288.0 | 400 |
-| PSRR at 1 MHz after CDS, dB | 14.3 | 14.2 | 14.1 | 40 (stretch) |
-| DC level mismatch, mean -/+ 3 sigma, mV | -0.19 / +0.19 | | | 5 |
+| Settling, t_ns, both channels stepped | 103.6 to 103.8 | 137.3 to 138.2 | 114.7 to 114.9 | 200 |
+| Settling, t_ns, out2 alone | 127.2 to 127.4 | 163.8 to 164.7 | 93.5 | 200 |
+| Gain error, error_signed_pct, no load | +0.07 to +0.09 | +0.10 to +0.11 | +0.01 to +0.03 | magnitude 1 |
+| Gain error, error_signed_pct, 5 fF load | -0.25 to -0.26 | -0.19 to -0.20 | -0.34 to -0.36 | magnitude 1 |
+| Absolute gain, mV/fC | 1.330 to 1.334 | 1.331 to 1.335 | 1.329 to 1.334 | none |
+| Supply per channel, uA | 285.0 | 282.0 | 290.2 | 400 |
+| PSRR at 1 MHz after CDS, dB | 14.2 | 14.1 | 14.0 | 40 (stretch) |
+| DC level mismatch, mean -/+ 3 sigma, mV | -0.12 / +0.11 | | | 5 |
 
 The readings after tick 28 and before tick 6 of the next cycle agree within 0.01 % of gain and 0.001 mV of level. At tt the level sits about 4 mV under vdc in both channels, from the charge of the switches on X.
 
-The loop of the readout, from `signoff sim signoff/readout.toml loop_readout --schematic` at each corner (both channels read the same):
+Against the run before the change of the bias, settling moved from 152.2, 171.7 and 128.5 ns at tt, ss_hot and ff_cold, with both channels stepping, to the worst of both patterns above. vcn no longer follows the pbias kick, so the both-channel pattern settles 23 to 48 ns sooner and out2 alone is now the slow pattern at tt and ss_hot (review B1). The mismatch moved from -0.19 / +0.19 mV. The bias copies of the operating-point check add devices to every deck, so each sample draws its mismatch differently, and vcn's own mismatch is shared by both channels either way. The supply moved by 2 uA, the gain error by 0.02 % at most.
+
+The loop of the readout, from `signoff sim signoff/readout.toml loop_readout --schematic` at each corner on the design of this change (both channels read the same):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Reset-phase margin, deg | 63.5 | 64.1 | 60.8 |
-| Amplify-phase margin, deg | 87.8 to 88.2 | 88.0 to 88.3 | 87.6 to 88.1 |
-| Amplify crossover, MHz | 7.53 to 7.66 | 6.01 to 6.17 | 9.68 to 9.82 |
-| OTA gain at the slope points, dB | 73.8, 74.9 | 71.1, 72.0 | 76.5, 77.7 |
+| Reset-phase margin, deg | 63.4 | 64.1 | 60.7 |
+| Amplify-phase margin, deg | 87.9 to 88.3 | 88.0 to 88.4 | 87.8 to 88.3 |
+| Amplify crossover, MHz | 7.56 to 7.69 | 6.01 to 6.17 | 9.76 to 9.90 |
+| OTA gain at the slope points, dB | 73.8, 74.9 | 71.2, 72.1 | 76.4, 77.6 |
 
-At ff, 85 C, 1.08 V with typical capacitors, `bin/habsize bench loop`, run once outside sign-off with a header for that case on the same schematic, reads 60.5 deg of reset margin; the review's own probe read 55.7 deg there with the capacitors at bcs (review P1), which is the passives crossing that `habsize verify` will run.
+At ff, 85 C, 1.08 V with typical capacitors, `bin/habsize bench loop`, run once before the change of the bias outside sign-off with a header for that case on the same schematic, read 60.5 deg of reset margin; the review's own probe read 55.7 deg there with the capacitors at bcs (review P1), which is the passives crossing that `habsize verify` will run.
 
-The reset margin of the readout is 5 deg below that of `readout_ota` with its own bias (68.5 deg at tt). A copy of the readout with one channel and a one-unit pbias branch reads the OTA cell's margins within 0.05 deg (`tests/cut.test`, bench-loop-cut), so the difference comes from the shared, stiffer pbias and not from the cut: the pbias swing through the stage-2 load's gate-drain capacitance gives the OTA alone a little local feedback that helps its reset margin. The phase-margin row of sign-off is still held on `readout_ota` after extraction (64.3 deg at ff_cold) until the readout is drawn, because a row on an undrawn cell can't pass.
+The reset margin of the readout is 5 deg below that of `readout_ota` with its own bias (68.6 deg at tt). A copy of the readout with one channel and a one-unit pbias branch reads the OTA cell's margins within 0.05 deg (`tests/cut.test`, bench-loop-cut), so the difference comes from the shared, stiffer pbias and not from the cut: the pbias swing through the stage-2 load's gate-drain capacitance gives the OTA alone a little local feedback that helps its reset margin. The phase-margin row of sign-off is still held on `readout_ota` after extraction (64.3 deg at ff_cold) until the readout is drawn, because a row on an undrawn cell can't pass.
+
+## Settling with one channel idle
+
+The shared pbias and vcn are kicked differently when both channels step and when one steps alone, so the settle bench runs both patterns (review B1). `make -j4 settle-patterns` runs the bench on the schematic with the bias as built and with MPB2 back on pbias, the connection before the change, on the same sizes. Worst t_ns over both vdc ends, from its run on the design of this change (2026-12-24):
+
+| Case | Bias | Both channels stepped | out2 alone, channel 1 idle | Row figure |
+|---|---|---|---|---|
+| ss_hot | MPB2 on pbias | 170.6 | 152.5 | 170.6 |
+| ss_hot | MPB2 on vcp | 138.2 | 164.7 | 164.7 |
+| ff, 85 C, 1.08 V | MPB2 on pbias | 172.4 | 118.4 | 172.4 |
+| ff, 85 C, 1.08 V | MPB2 on vcp | 145.1 | 130.6 | 145.1 |
+
+With MPB2 on pbias, a full-scale step on both outputs kicked pbias and with it vcn, which lengthened the end of the settling; with one channel the smaller kick shortened it. With MPB2 on vcp, vcn stays put and the pbias kick alone sets the tail. The worst case improves at both cases, but at ss_hot it is now the pattern with one channel idle, which the bench did not run before this change.
 
 ## Clamp order
 
-`bench/order.sp`, from `signoff sim signoff/readout.toml order --schematic` at each corner, gives the shift of the held level against the clamp released 100 ns after the reset end:
+`bench/order.sp`, from `signoff sim signoff/readout.toml order --schematic` at each corner on the design of this change, gives the shift of the held level against the clamp released 100 ns after the reset end:
 
 | Clamp release after the reset end | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| -80 ns | 1.65 mV | 1.13 mV | 2.34 mV |
-| -40 ns | 2.17 mV | 1.51 mV | 3.08 mV |
+| -80 ns | 1.64 mV | 1.12 mV | 2.33 mV |
+| -40 ns | 2.17 mV | 1.50 mV | 3.07 mV |
 | 0 ns | 0.42 mV | 0.19 mV | 0.83 mV |
 | 40 ns | 0.05 mV | 0.02 mV | 0.06 mV |
 
@@ -110,7 +175,6 @@ A clamp that opens while the reset is still closed lets the reset switch's charg
 ## Not met yet
 
 - PSRR at 1 MHz is 14 dB against the 40 dB stretch row. Before the CDS transfer the output carries 0.12 of the supply signal at 1 MHz (18.5 dB at tt).
-- The reset margin of the readout is 60.8 deg at ff_cold and 64.1 deg at ss_hot, above the 55 deg row but under the 65 deg target of the budget, and 55.7 deg in the review's probe at ff, 85 C, 1.08 V with bcs capacitors.
-- Bias start-up at ss, -40 C, 1.08 V takes tens of microseconds (review P2): the pbias branch's cascode takes its gate from vcn, which is fed from a copy of pbias. The fix changes the bias topology and waits for its own review; `tests/startup.test` holds the case as a listed miss.
+- The reset margin of the readout is 60.7 deg at ff_cold and 64.1 deg at ss_hot, above the 55 deg row but under the 65 deg target of the budget, and 55.7 deg in the review's probe at ff, 85 C, 1.08 V with bcs capacitors.
 - The sample switch's charge adds about +0.17 % of gain at tt, over its 0.15 % budget line; the Ch fit hides it in the held figure, and `error_tracking_pct` shows it.
 - Output noise: the noise bench comes with `habsize budget`.
