@@ -22,7 +22,6 @@ cload2 out2 0 {load}
 
 .control
 set noaskquit
-set num_threads=1
 
 * three cycles; the first starts from the operating point with every phase low
 tran 0.2n 3.02u 0 1n

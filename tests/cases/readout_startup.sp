@@ -29,8 +29,6 @@ ireplica_pbias replica_pbias 0 5u
 ireplica_vcp replica_vcp 0 5u
 
 .control
-* ngspice runs two threads unless told otherwise
-set num_threads=1
 op
 let ibias = v(ibias)
 let vcn = v(xdut.vcn)

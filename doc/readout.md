@@ -51,7 +51,7 @@ The bias comes up from ibias along one chain. MNB1 is the diode on the 10 uA inp
 
 The last three rows make sure that the operating point used as the reference is the true one. An operating point in the off state, or the false point described below, lies hundreds of millivolts from the diode copies, and one that the transient never reaches is not the point the circuit settles to. Two copies of the design, made by the test, must fail the same checks at ss, -40 C, 1.08 V in both cells. In the old bias (MPB2 back on pbias with the bias_p size of `design/readout_ota.sizes.json`), vcn and pbias are still off 10 us after the ramp and after the step. In a copy without MPB2, the operating point itself has vcn off. The 18 runs of the test took between 1.1 and 1.8 CPU minutes in three runs of `tclsh tests/all.tcl -nosignoff -file startup.test` on the working tree over commit da82233, depending on the load of the machine.
 
-The plain .op can't be trusted on the readout at -40 C. Its outputs out1 and out2 see only Ch and the open sample switches at DC, so gmin and source stepping fail, and ngspice's transient fallback then returns a false point with pbias and vcp near 0 V (the grid below). The decks therefore set `.option rshunt=1e12`, which puts 1 TOhm from every node to ground. With it .op converges by gmin stepping in every run and matches the settled transient, and the shunts draw about 1 pA per node against branch currents of 5 uA. A .nodeset at the settled values does not help without the shunts, and the decks use none. Every deck also sets `num_threads=1`, because ngspice runs two threads unless told otherwise.
+The plain .op can't be trusted on the readout at -40 C. Its outputs out1 and out2 see only Ch and the open sample switches at DC, so gmin and source stepping fail, and ngspice's transient fallback then returns a false point with pbias and vcp near 0 V (the grid below). The decks therefore set `.option rshunt=1e12`, which puts 1 TOhm from every node to ground. With it .op converges by gmin stepping in every run and matches the settled transient, and the shunts draw about 1 pA per node against branch currents of 5 uA. A .nodeset at the settled values does not help without the shunts, and the decks use none. Each run has one ngspice thread, which `habsize::spice::run` sets in the `.spiceinit` it copies.
 
 `make startup-grid` runs the same checks on both cells at 18 cases (tt, ss and ff at -40, 27 and 85 C and at 1.08 V and 1.32 V, typical passives) and three supply shapes (1 us ramp, 100 us ramp, 1 ns step). Each run has its own folder under `build/startup_grid/`, and four ngspice processes run at a time. Each transient runs 10 us past the end of the rise, with time steps of at most 5 ns for the 1 us ramp and the step and 50 ns for the 100 us ramp. Times are those of the first time step inside the band, so they are late by at most one step.
 
