@@ -170,3 +170,12 @@ proc ota_op {folder netlist corner offset} {
     habsize::spice::figures [habsize::spice::run $deck $folder] \
         {gm1_s cin_f load2_vdsat_v out_v supply_a}
 }
+
+# The sequencer include copied into folder with $ROOT filled in, because
+# ngspice leaves $ROOT in the d_cosim library path as it stands
+proc sequencer_include {folder} {
+    global root
+    set include [file join $folder sequencer.inc]
+    write_text $include [string map [list {$ROOT} $root] [read_text [file join $root bench sequencer.inc]]]
+    return $include
+}

@@ -86,8 +86,7 @@ proc tone_figures {phase} {
         exec make -C $root sequencer 2>@1
     }
     set folder [file join $work tone_$phase]
-    set include [file join $folder sequencer.inc]
-    write_text $include [string map [list {$ROOT} $root] [read_text [file join $root bench sequencer.inc]]]
+    set include [sequencer_include $folder]
     set deck [string map [list @HEADER@ [tt_header] @NETLIST@ [schematic_netlist] @PARAMS@ $bench_params \
         @SEQUENCER@ $include @TONE@ $tone @PHASE@ $phase] [read_text [file join $cases psrr_tone.sp]]]
     if {[regexp {@[A-Z]+@} $deck field]} {

@@ -36,8 +36,7 @@ set header [list "* settle bench, $bias bias, $corner" \
     ".lib [file join $models cornerRES.lib] [dict get $values res]" \
     ".temp [dict get $values temp]" ".param vdd=[dict get $values vdd]" ".option seed=1" \
     ".include [file join $root design readout_channel.spice]" ".include $readout"]
-set include [file join $folder sequencer.inc]
-write_text $include [string map [list {$ROOT} $root] [read_text [file join $root bench sequencer.inc]]]
+set include [sequencer_include $folder]
 set bench [string map [list {$ROOT/bench/sequencer.inc} $include {$ROOT} $root] \
     [read_text [file join $root bench settle.sp]]]
 set deck [file join $folder settle.sp]
