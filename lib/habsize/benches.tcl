@@ -10,6 +10,30 @@ namespace eval habsize::benches {
     variable cds_interval 300e-9
     variable psrr_counts {psr_ac_db 1 db_1mhz 1}
 
+    # The static phase of the noise bench and the budget (reset and clamp
+    # open, sample closed) takes its DC paths through 1 GH inductors: the
+    # OTA output sits on its input and X and the hold node at vdc, as the
+    # reset and the clamp left them, and the inductors add no noise. With
+    # Cf they resonate near 7 Hz, and at 100 Hz they carry 0.5 % of the
+    # feedback current.
+    variable static_inductance 1e9
+
+    # The noise bench's .noise sweep, points a decade, and the frequency at
+    # which it reads the capacitance of X and the hold node
+    variable noise_points 20
+    variable noise_start 100
+    variable noise_stop 100e9
+    variable cx_frequency 10e3
+    variable noise_counts {out_uv 1 corner_khz 1 ota_cds_uv 1 clamp_uv 1 cx_pf 1 raw_uv 1}
+
+    # PSP's noise sources other than 1/f, as ngspice names each device's
+    # parts in .noise: the shot noise of the gate and junction currents,
+    # then the thermal noise of the channel, its induced gate noise and the
+    # series resistances. Its two 1/f sources share one name, so the 1/f
+    # part of a device is its total less all of these.
+    variable psp_currents {igs igd ibd ibs}
+    variable psp_thermal {idid ididedge igig rbulk rdrain rgate rjund rjuns rsource rwell}
+
     # Bias lines held against the diode copies of bench/bias_check.inc
     variable bias_lines {pbias vcp vcn}
     variable bias_include [file join [file dirname [file dirname [file dirname \
@@ -195,9 +219,11 @@ proc habsize::benches::run_checked {deck folder held} {
     return $output
 }
 
-# Supplies, phases, the cell, source capacitors, loads and the 10 Mohm DC
-# paths from each OTA output back to its input
-proc habsize::benches::common_lines {flat values cell_path params supply_ac} {
+# Supplies, phases, the cell, source capacitors, loads and the DC paths from
+# each OTA output back to its input: 10 Mohm, or in the static phase of the
+# noise bench the inductor below
+proc habsize::benches::common_lines {flat values cell_path params supply_ac {static 0}} {
+    variable static_inductance
     variable bias_include
     if {![file readable $bias_include]} {
         habsize::fail "bias check $bias_include: not found"
@@ -205,7 +231,7 @@ proc habsize::benches::common_lines {flat values cell_path params supply_ac} {
     set lines [list ".include [dict get $values header]" ".include $cell_path" ".include $params" \
         ".include $bias_include" \
         ".csparam supply={vdd}" ".csparam reference={vref}" "" \
-        "* supplies and references" "vsup vdd 0 dc {vdd}$supply_ac" "vvref vref 0 {vref}" \
+        "* supplies and references" "vsup vdd 0 dc {vdd}$supply_ac" [expr {$static ? "vvref vref 0 dc {vref} ac 1" : "vvref vref 0 {vref}"}] \
         "vvdc vdc 0 {vdc}" "ib vdd ibias {ibias}" "" \
         "* phases, amplify or tracking to start" "vrst rst 0 dc 0" "vclamp clamp 0 dc 0" \
         "vsample sample 0 dc {vdd}" "" [instance $flat] "" \
@@ -215,8 +241,13 @@ proc habsize::benches::common_lines {flat values cell_path params supply_ac} {
         set output [output_of $flat $input]
         lappend lines "xcsrc_$input $input 0 cap_cmim w={csrc_side} l={csrc_side}" \
             "cload_$output $output 0 {load}" \
-            "vofs_$input ota_$input fb_$input dc 0" \
-            "rdc_$input fb_$input $input 10Meg"
+            "vofs_$input ota_$input fb_$input dc 0"
+        if {$static} {
+            lappend lines "ldc_$input fb_$input $input $static_inductance" \
+                "lhold_$output $output vdc $static_inductance"
+        } else {
+            lappend lines "rdc_$input fb_$input $input 10Meg"
+        }
     }
     return $lines
 }
@@ -299,6 +330,120 @@ proc habsize::benches::psrr_deck {flat values cell_path params} {
     }
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
+}
+
+# Kit MOS devices of a flat cell, whose 1/f part the noise bench sums
+proc habsize::benches::kit_mos {flat} {
+    lmap element [dict get $flat elements] {
+        if {[dict get $element kind] ne "x" || ![regexp {^sg13_(lv|hv)_(nmos|pmos)$} [dict get $element model]]} continue
+        set element
+    }
+}
+
+# Output noise deck of the static phase: the capacitance of X and the hold
+# node at each output by an AC current at cx_frequency, then .noise at each
+# output with every device's part kept, written as the total, the
+# input-referred total and the sum of the 1/f parts
+proc habsize::benches::noise_deck {flat values cell_path params} {
+    variable noise_points
+    variable noise_start
+    variable noise_stop
+    variable cx_frequency
+    set inputs [lmap entry [dict get $flat added] {lindex $entry 0}]
+    set outputs [lmap input $inputs {output_of $flat $input}]
+    set lines [list "* [dict get $flat cell] output noise in the static phase: reset and clamp open, sample closed"]
+    lappend lines {*}[common_lines $flat $values $cell_path $params "" 1] "" \
+        "* current sources that read the capacitance at each output"
+    foreach output $outputs {
+        lappend lines "icx_$output 0 $output dc 0 ac 0"
+    }
+    lappend lines "" ".control" "set noaskquit" "set sqrnoise" "op" \
+        {*}[check_lines [op_checks $flat $inputs]] "" \
+        "* X and the hold node are one node through the closed sample switch at $cx_frequency Hz" \
+        "alter vvref acmag=0"
+    foreach output $outputs {
+        lappend lines "alter icx_$output acmag=1" "ac lin 1 $cx_frequency $cx_frequency" \
+            "let cx = imag(1/v($output))/(2*pi*$cx_frequency)" {echo "cx_f = $&cx"} \
+            "alter icx_$output acmag=0"
+    }
+    lappend lines "alter vvref acmag=1"
+    set index 0
+    foreach output $outputs {
+        incr index
+        lappend lines "" "* $output" {*}[noise_lines $flat $output \
+            "dec $noise_points $noise_start $noise_stop" noise_$output.txt] "echo \"noise_table = $index\""
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# .noise at one output with vref as its input, and a table of the total,
+# the input-referred total, the devices' 1/f part and the shot noise of
+# their gate and junction currents, all in V^2/Hz
+proc habsize::benches::noise_lines {flat output sweep table} {
+    variable psp_currents
+    variable psp_thermal
+    set lines [list "noise v($output) vvref $sweep 1" \
+        "* the spectra lie in the plot before the integrated noise" \
+        "setplot previous" "let flicker = 0*onoise_spectrum" "let currents = 0*onoise_spectrum"]
+    foreach element [kit_mos $flat] {
+        set vector "onoise_n.xdut.[dict get $element name].n[dict get $element model]"
+        set currents [join [lmap source $psp_currents {string cat $vector _ $source}] " + "]
+        set thermal [join [lmap source $psp_thermal {string cat $vector _ $source}] " + "]
+        lappend lines "let currents = currents + $currents" \
+            "let flicker = flicker + $vector - ($currents) - ($thermal)"
+    }
+    lappend lines "wrdata $table onoise_spectrum inoise_spectrum flicker currents"
+    return $lines
+}
+
+# Output noise after CDS at every output of the cell in one run: .noise of
+# the static phase with the CDS transfer at cds_interval, and the clamp's
+# kT/C from the capacitance of X and the hold node. The sample switch is
+# closed in .noise, which holds its noise already (finding R8). The 1/f
+# corner is where the devices' 1/f part falls to their thermal part; both
+# reach the output through the same gain from vref, so the crossing is the
+# input-referred one. The shot noise of the gate and junction currents,
+# which the input node integrates, stays out of both parts.
+proc habsize::benches::noise {values cell inputs params} {
+    variable bias_lines
+    variable cds_interval
+    set params [check_params $params]
+    set folder [dict get $values dir]
+    lassign [habsize::cut::netlist [dict get $values netlist] $cell $inputs 0] flat text
+    set cell_path [file join $folder [dict get $flat cell]_outputs.spice]
+    habsize::write_file $cell_path $text
+
+    set run [file join $folder noise]
+    set deck [file join $run noise.sp]
+    foreach old [glob -nocomplain -directory $run noise_*.txt] {
+        file delete $old
+    }
+    habsize::write_file $deck [noise_deck $flat $values $cell_path $params]
+    set held [expr {[llength $bias_lines] + [llength [dict get $flat added]]}]
+    set output [run_checked $deck $run $held]
+    set outputs [lmap input $inputs {output_of $flat $input}]
+    set printed [dict get [habsize::spice::figures $output {cx_f noise_table}] cx_f]
+    if {[llength $printed] != [llength $outputs]} {
+        habsize::fail "$deck printed [llength $printed] capacitances, not [llength $outputs]"
+    }
+    set temp [dict get $values temp]
+    set figures [dict create]
+    foreach name $outputs cx $printed {
+        lassign [habsize::noise::read_table [file join $run noise_$name.txt] 4] freqs columns
+        lassign $columns total input flicker currents
+        set flicker [lmap value $flicker {expr {max(0.0, $value)}}]
+        set white [lmap value $total part $flicker current $currents {expr {max(0.0, $value - $part - $current)}}]
+        set ota [habsize::noise::integrate_cds $freqs $total $cds_interval]
+        set clamp [habsize::noise::ktc $temp [habsize::noise::positive "capacitance at $name" $cx]]
+        dict lappend figures out_uv [format %.2f [expr {sqrt($ota + $clamp) * 1e6}]]
+        dict lappend figures corner_khz [format %.1f [expr {[habsize::noise::crossing $freqs $flicker $white] / 1e3}]]
+        dict lappend figures ota_cds_uv [format %.2f [expr {sqrt($ota) * 1e6}]]
+        dict lappend figures clamp_uv [format %.2f [expr {sqrt($clamp) * 1e6}]]
+        dict lappend figures cx_pf [format %.4f [expr {$cx * 1e12}]]
+        dict lappend figures raw_uv [format %.2f [expr {sqrt([habsize::noise::integrate $freqs $total]) * 1e6}]]
+    }
+    return $figures
 }
 
 # Every figure printed as often as the deck prints it
