@@ -84,6 +84,25 @@ build/settle_patterns/%.txt: bench/settle.sp design/readout.spice design/readout
 clean:
 	rm -rf build
 
+# Injection noise budget of the schematic readout (doc/noise.md) at the
+# three sign-off corners, one ngspice run each; make -j3 runs them side by
+# side, about 100 s each
+BUDGET_CORNERS = tt ss_hot ff_cold
+.PHONY: budget
+
+budget: $(BUDGET_CORNERS:%=build/budget/%/budget.txt)
+
+build/budget/%/budget.txt: design/readout.spice design/readout_channel.spice design/readout_bench.spice \
+		bin/habsize lib/habsize/budget.tcl lib/habsize/noise.tcl lib/habsize/benches.tcl
+	bin/habsize budget readout -method inject -corner $* -out build/budget/$* > /dev/null
+
+# The noise bench at tt on edited copies of the schematic, one lever at a
+# time, three runs side by side; the table goes into doc/noise.md
+.PHONY: noise-levers
+
+noise-levers:
+	$(TCLSH) tests/noise_levers.tcl
+
 # Phase sequencer: the Verilator library that d_cosim loads, and the
 # stand-alone testbench under Icarus. Both can be pointed at a copy of the
 # source and another output folder.

@@ -50,8 +50,8 @@ The findings R1 to R13 come from the review of the plan that was made before any
    * - R8
      - Adding the sample switch's kT/C to a .noise result that already holds it counts it twice.
      - minor
-     - Only the clamp's kT/C is added; .noise runs to at least 100 GHz.
-     - not yet covered (noise bench)
+     - Only the clamp's kT/C is added; .noise runs to at least 100 GHz. The bench reads the capacitance at X and the hold node with an AC current (1.5037 pF at tt) and adds kT/C once: 52.5 uV of 574.7 uV at tt (``doc/noise.md``).
+     - ``bin/habsize bench noise`` in ``signoff run`` on the schematic at tt, ss_hot and ff_cold; ``tests/noise.test`` (out-hand: the bench against a hand value with the sample switch's kT/C and the clamp's, 1.45 in power at tt, held between 1 and 2); ``tests/budget.test`` (the injection budget with the clamp against the bench within 5 % in power, 573.4 against 574.7 uV at tt)
    * - R9
      - An AC run at the output misses the CDS transfer, and a 1 MHz tone aliases to DC.
      - minor
@@ -66,12 +66,12 @@ The findings R1 to R13 come from the review of the plan that was made before any
      - Table V's rounded rows sum to 71.5 uV, not the memo's 71 uV, and the op-amp terms recompute to 28.6, 36.0 and 21.3 uV.
      - minor
      - The regression follows the memo's route and prints the recomputed terms without asserting them.
-     - not yet covered (budget regression)
+     - ``tests/budget.test`` (memo-route: 52, 71 uV and 75 dB within 0.5 uV and 0.1 dB; memo-split: 2.13, 3.05, 5.80, 10.64 and 19.58 for f^-0.88; memo-recompute prints 28.6, 36.0 and 21.3 uV)
    * - R12
      - The closed-loop time constant was 12.6 ns, not 20 ns; a 40/1 um stage-2 load has 0.255 V of saturation voltage at ss_hot; an L = 0.5 um pair has its 1/f corner near 690 kHz.
      - minor
      - The stage-2 load (25/0.7 um units) saturates at 0.139 V at ss_hot with the output at 0.8 V, and ``habsize size`` estimates the same. The pair is 39.7/1 um a side; its 1/f corner with the sinks is above 1 MHz (``doc/sizing.md``), so the 1/f stretch row is expected to miss.
-     - ``tests/ota.test`` (load headroom at ss_hot, with a narrower bias diode just past 0.15 V); ``tests/noise.test``; noise bench not yet covered
+     - ``tests/ota.test`` (load headroom at ss_hot, with a narrower bias diode just past 0.15 V); ``tests/noise.test``; the noise bench's ``corner_khz`` in ``signoff run`` (stretch row, printed): 595.7, 612.1 and 577.0 kHz at tt, ss_hot and ff_cold on the schematic, set by the 3.04/0.5 um mirror units (171.5 of 181.4 uV of the 1/f after CDS at tt, ``doc/noise.md``)
    * - R13
      - cds_noise dominates CI time.
      - minor
@@ -137,7 +137,7 @@ The first-cut OTA reached only 52.3 dB at ss_hot, so the plan moved to a folded-
      - The sinks and mirror raise the white noise by about 1.9, and their 1/f was left out.
      - minor
      - .noise on the OTA at tt: 34.6 nV/sqrt(Hz) at 1 MHz, of which 24.1 nV/sqrt(Hz) is channel thermal noise, against 24.1 nV/sqrt(Hz) from 8kT(2/3)/gm1 x (1 + gm_sink/gm1 + gm_mirror/gm1) with the kit's PMOS thermal factor; 623 nV/sqrt(Hz) at 1 kHz. gm_sink/gm1 is 3.2.
-     - ``tests/noise.test``; noise bench not yet covered
+     - ``tests/noise.test``; the injection budget (``doc/noise.md``, ``make budget``): after CDS at tt the sinks carry 35.4 % of the output power, the mirror 29.1 % (its 1/f 171.5 uV), the pair 20.9 %; ``tests/budget.test`` holds the budget against .noise at tt
    * - F5
      - A tail of three units has no headroom at ss_hot.
      - minor

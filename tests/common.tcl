@@ -179,3 +179,114 @@ proc sequencer_include {folder} {
     write_text $include [string map [list {$ROOT} $root] [read_text [file join $root bench sequencer.inc]]]
     return $include
 }
+
+# Signoff's header at tt and the schematic netlist of the readout, written
+# into the calling test file's work folder
+proc tt_header {} {
+    global work
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set path [file join $work header_tt.spice]
+    write_text $path [join [list \
+        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
+        ".lib [file join $models cornerCAP.lib] cap_typ" \
+        ".lib [file join $models cornerRES.lib] res_typ" \
+        ".option seed=1" ".temp 27" ".param vdd=1.2" ""] \n]
+    return $path
+}
+
+proc schematic_netlist {} {
+    global root work
+    set path [file join $work readout_schematic.spice]
+    write_text $path "[read_text [file join $root design readout.spice]]\n[read_text [file join $root design readout_channel.spice]]"
+    return $path
+}
+
+proc tt_settings {folder} {
+    list SIGNOFF_HEADER [tt_header] SIGNOFF_NETLIST [schematic_netlist] SIGNOFF_DIR $folder \
+        SIGNOFF_CORNER tt SIGNOFF_PROCESS tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_SEED 1
+}
+
+# bin/habsize bench with some environment variables set (an empty value
+# unsets one); returns the exit status and the output
+proc bench_command {settings args} {
+    global root
+    set saved {}
+    foreach {name value} [dict create {*}$settings] {
+        if {[info exists ::env($name)]} {
+            lappend saved $name [list $::env($name)]
+        } else {
+            lappend saved $name {}
+        }
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    set status 0
+    try {
+        if {[catch {exec tclsh [file join $root bin habsize] bench {*}$args 2>@1} output options]} {
+            set status [lindex [dict get $options -errorcode] 2]
+            regsub {\n?child process exited abnormally$} $output {} output
+        }
+    } finally {
+        foreach {name value} $saved {
+            if {[llength $value]} {
+                set ::env($name) [lindex $value 0]
+            } else {
+                unset -nocomplain ::env($name)
+            }
+        }
+    }
+    list $status [string trim $output]
+}
+
+# bin/habsize bench noise on the schematic readout at tt, run once
+proc noise_bench_figures {} {
+    global work bench_made
+    if {![info exists bench_made]} {
+        lassign [bench_command [tt_settings [file join $work bench]] noise -cell readout] status output
+        if {$status} {
+            error "bench noise failed: $output"
+        }
+        puts "noise bench: [join [split $output \n] {, }]"
+        set bench_made [habsize::spice::figures $output {out_uv corner_khz ota_cds_uv clamp_uv cx_pf raw_uv}]
+    }
+    return $bench_made
+}
+
+# Child processes, at most workers at a time: jobs is a list of key and
+# command pairs. Returns a dict from each key to the child's failure (1 if
+# it exited non-zero, else 0) and the text it printed.
+proc run_children {jobs workers} {
+    global children_queue children_running children_done
+    set children_queue $jobs
+    set children_running 0
+    set children_done [dict create]
+    while {[llength $children_queue] || $children_running} {
+        while {[llength $children_queue] && $children_running < $workers} {
+            set children_queue [lassign $children_queue key command]
+            set pipe [open |[concat $command [list 2>@1]] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list child_output $pipe $key]
+            incr children_running
+        }
+        vwait children_running
+    }
+    return $children_done
+}
+
+proc child_output {pipe key} {
+    global children_running children_done children_text
+    append children_text($key) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe}]
+    dict set children_done $key [list $failed [string trim $children_text($key)]]
+    incr children_running -1
+}

@@ -35,69 +35,6 @@ proc flat_case {wire} {
     return $path
 }
 
-# Signoff's header at tt and the schematic netlist of the readout
-proc tt_header {} {
-    global work
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set path [file join $work header_tt.spice]
-    write_text $path [join [list \
-        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
-        ".lib [file join $models cornerCAP.lib] cap_typ" \
-        ".lib [file join $models cornerRES.lib] res_typ" \
-        ".option seed=1" ".temp 27" ".param vdd=1.2" ""] \n]
-    return $path
-}
-
-proc schematic_netlist {} {
-    global root work
-    set path [file join $work readout_schematic.spice]
-    write_text $path "[read_text [file join $root design readout.spice]]\n[read_text [file join $root design readout_channel.spice]]"
-    return $path
-}
-
-proc tt_settings {folder} {
-    list SIGNOFF_HEADER [tt_header] SIGNOFF_NETLIST [schematic_netlist] SIGNOFF_DIR $folder \
-        SIGNOFF_CORNER tt SIGNOFF_PROCESS tt SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_SEED 1
-}
-
-# bin/habsize bench with some environment variables set (an empty value
-# unsets one); returns the exit status and the output
-proc bench_command {settings args} {
-    global root
-    set saved {}
-    foreach {name value} [dict create {*}$settings] {
-        if {[info exists ::env($name)]} {
-            lappend saved $name [list $::env($name)]
-        } else {
-            lappend saved $name {}
-        }
-        if {$value eq ""} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
-    }
-    set status 0
-    try {
-        if {[catch {exec tclsh [file join $root bin habsize] bench {*}$args 2>@1} output options]} {
-            set status [lindex [dict get $options -errorcode] 2]
-            regsub {\n?child process exited abnormally$} $output {} output
-        }
-    } finally {
-        foreach {name value} $saved {
-            if {[llength $value]} {
-                set ::env($name) [lindex $value 0]
-            } else {
-                unset -nocomplain ::env($name)
-            }
-        }
-    }
-    list $status [string trim $output]
-}
-
 # The command on the readout with ngspice replaced by a script that prints
 # a stored output and exits with the status given
 proc stub_run {name output {status 0}} {
@@ -337,7 +274,7 @@ test bench-params-vdd {bench parameters that set the supply fail the command} -b
 } -match glob -result {1 {habsize: bench parameters *params_vdd.spice set the supply or temperature, which sign-off sets}}
 
 test bench-unknown-bench {an unknown bench is a usage error} -body {
-    lindex [bench_command {} noise] 0
+    lindex [bench_command {} shaper] 0
 } -result 2
 
 # The readout's schematic at tt
@@ -408,7 +345,7 @@ proc tenth_ibias {} {
     return $params
 }
 
-foreach bench {loop psrr} {
+foreach bench {loop psrr noise} {
     test bench-$bench-tenth "the $bench bench refuses the readout with ibias at a tenth, naming vcp and vcn" -body {
         lassign [bench_command [tt_settings [file join $work tenth_$bench]] $bench -params [tenth_ibias]] status output
         puts "bench-$bench-tenth: $output"

@@ -50,13 +50,14 @@ proc power_within {name density hand fraction} {
     expr {abs(pow($density * 1e-9, 2) / $hand - 1) <= $fraction}
 }
 
-# gm sums over one side and a control line per unit adding its channel
-# thermal noise at the output
+# gm sums over one side, the gate capacitance of one side of the pair, and
+# a control line per unit adding its channel thermal noise at the output
 proc noise_fields {netlist} {
     set fields {}
     foreach {field name} {@GM1@ MP1 @GMSINK@ MNS1 @GMMIRROR@ MPM1} {
         lappend fields $field [unit_sum $netlist $name gm]
     }
+    lappend fields @CPAIR@ [unit_sum $netlist MP1 cgg]
     set lines {}
     set roles {}
     foreach {role name nodes} $habsize::netlist::ota_devices {
@@ -75,7 +76,7 @@ proc noise_run {} {
         set folder [file join $work tt]
         set deck [ota_deck ota_noise.sp $folder $design_netlist tt [noise_fields $design_netlist]]
         set noise_figures [habsize::spice::figures [habsize::spice::run $deck $folder] \
-            {out_v gm1_s gm_sink_s gm_mirror_s low_hz high_hz in_1khz_nv in_1mhz_nv thermal_1mhz_nv}]
+            {out_v gm1_s gm_sink_s gm_mirror_s cpair_f low_hz high_hz in_1khz_nv in_1mhz_nv thermal_1mhz_nv}]
         dict for {name values} $noise_figures {
             puts "noise tt: $name $values"
         }
@@ -94,6 +95,32 @@ proc hands {figures} {
     set nmos [thermal_factor sg13_lv_nmos]
     list [noise_hand $temp $gm1 $gm_sink $gm_mirror] \
         [noise_hand $temp $gm1 $gm_sink $gm_mirror $pmos $nmos $pmos]
+}
+
+# One parameter of the readout's bench parameters (design/readout_bench.spice)
+proc bench_parameter {name} {
+    global bench_params
+    if {![regexp -line "^\\.param.*\\m$name=(\\S+)" [read_text $bench_params] -> value]} {
+        error "no $name in [file tail $bench_params]"
+    }
+    number $name $value
+}
+
+# Hand value of out_uv in V^2: the OTA's white input noise s (V^2/Hz)
+# through the noise gain ng up to the closed-loop bandwidth
+# gm1 / (2 pi cm ng), whose one-pole noise bandwidth is pi/2 times that, so
+# s ng gm1 / (4 cm) at the OTA output; cc / (cc + ch) of it at the hold
+# node; twice the power after CDS, as the loop's time constant is far below
+# dt. The sample switch's kT/C at the hold node, kT cc / ((cc + ch) ch), is
+# doubled by CDS as well; the clamp's kT / (cc + ch) is taken once.
+proc out_hand {temp s ng gm1 cm cc ch} {
+    global boltzmann
+    set kt [expr {$boltzmann * ($temp + 273.15)}]
+    set divider [expr {$cc / ($cc + $ch)}]
+    set ota [expr {2 * $s * $ng * $gm1 / (4 * $cm) * $divider * $divider}]
+    set sample [expr {2 * $kt * $divider / $ch}]
+    set clamp [expr {$kt / ($cc + $ch)}]
+    list $ota $sample $clamp
 }
 
 # Model card reader
@@ -161,5 +188,49 @@ test noise-hand-1mhz {channel thermal noise at 1 MHz within 30 % in power of the
     lassign [hands $figures] plain kit
     power_within thermal_1mhz_nv [dict get $figures thermal_1mhz_nv] $kit 0.3
 } -result 1
+
+test out-hand-formula {hand value of out_uv from round numbers} -body {
+    # 1e-16 V^2/Hz, gain 5, 1 mS over 1 pF: 1.25e-7 V^2 at the OTA output;
+    # with cc = 1 pF and ch = 0.5 pF, 4/9 of it, doubled: 1.111e-7 V^2
+    lmap value [out_hand 27 1e-16 5 1e-3 1e-12 1e-12 0.5e-12] {format %.4e $value}
+} -result {1.1111e-07 1.1051e-08 2.7627e-09}
+
+# The hand value leaves out the OTA's 1/f (the bench's input corner is near
+# 600 kHz), the cascodes, stage 2, its load, the tail, the bias and the gate
+# currents, so the bench lies above it: 1.45 in power at tt on the
+# schematic (this file's run on 2026-12-24). A factor of 2 in the bench's
+# power either way falls outside 1 to 2.
+test out-hand {the noise bench's out_uv of each channel at tt between 1 and 2 times the hand value in power} -body {
+    set figures [noise_run]
+    lassign [hands $figures] plain kit
+    set gm1 [dict get $figures gm1_s]
+    set cpair [dict get $figures cpair_f]
+    set csrc [bench_parameter csrc_nominal]
+    set cf [bench_parameter cf_nominal]
+    set cc [bench_parameter cc_nominal]
+    set ch [bench_parameter ch_nominal]
+    # the drawn Miller capacitor from the kit's MIM values
+    set mim [habsize::size::kit_values ihp-sg13g2]
+    if {![regexp -line {^XCM \S+ \S+ cap_cmim w=([0-9.]+)u l=([0-9.]+)u} [read_text $design_netlist] -> w l]} {
+        error "no XCM in [file tail $design_netlist]"
+    }
+    set cm [expr {[dict get $mim cmim_area] * $w * $l + 2 * [dict get $mim cmim_edge] * ($w + $l)}]
+    set ng [expr {1 + ($csrc + $cpair) / $cf}]
+    set parts [out_hand [dict get $corners tt temp] $kit $ng $gm1 $cm $cc $ch]
+    set hand [tcl::mathop::+ {*}$parts]
+    set outs [dict get [noise_bench_figures] out_uv]
+    if {[llength $outs] != 2} {
+        error "the bench printed [llength $outs] out_uv values, not 2"
+    }
+    set ratios [lmap value $outs {expr {pow($value * 1e-6, 2) / $hand}}]
+    puts "noise hand: noise gain [format %.3f $ng], Cm [format %.3f [expr {$cm * 1e12}]] pF,\
+        closed-loop bandwidth [format %.2f [expr {$gm1 / (2 * $pi * $cm * $ng) / 1e6}]] MHz;\
+        OTA [format %.1f [expr {sqrt([lindex $parts 0]) * 1e6}]] uV,\
+        sample kT/C [format %.1f [expr {sqrt([lindex $parts 1]) * 1e6}]] uV,\
+        clamp kT/C [format %.1f [expr {sqrt([lindex $parts 2]) * 1e6}]] uV;\
+        hand [format %.1f [expr {sqrt($hand) * 1e6}]] uV against the bench's\
+        [join $outs { and }] uV, [join [lmap ratio $ratios {format %.3f $ratio}] { and }] in power"
+    lmap ratio $ratios {expr {$ratio >= 1 && $ratio <= 2}}
+} -result {1 1}
 
 cleanupTests

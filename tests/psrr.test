@@ -24,47 +24,13 @@ set tone_phases {0 90 180 270}
 # factor of 2 is 6 dB, and a dt of 640 ns in place of 300 ns is 0.97 dB.
 set tone_limit_db 0.5
 
-proc tt_header {} {
-    global work
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set path [file join $work header_tt.spice]
-    write_text $path [join [list \
-        ".lib [file join $models cornerMOSlv.lib] mos_tt" \
-        ".lib [file join $models cornerCAP.lib] cap_typ" \
-        ".lib [file join $models cornerRES.lib] res_typ" \
-        ".option seed=1" ".temp 27" ".param vdd=1.2" ""] \n]
-    return $path
-}
-
-proc schematic_netlist {} {
-    global root work
-    set path [file join $work readout_schematic.spice]
-    write_text $path "[read_text [file join $root design readout.spice]]\n[read_text [file join $root design readout_channel.spice]]"
-    return $path
-}
-
 # bin/habsize bench psrr on the schematic at tt, run once
 proc psrr_figures {} {
     global root work psrr_made
     if {[info exists psrr_made]} {
         return $psrr_made
     }
-    set settings [list SIGNOFF_HEADER [tt_header] SIGNOFF_NETLIST [schematic_netlist] \
-        SIGNOFF_DIR [file join $work bench] SIGNOFF_CORNER tt SIGNOFF_PROCESS tt \
-        SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_SEED 1]
-    set saved [array get ::env]
-    try {
-        array set ::env $settings
-        set status [catch {exec tclsh [file join $root bin habsize] bench psrr 2>@1} output]
-    } finally {
-        foreach {name value} $settings {
-            unset -nocomplain ::env($name)
-        }
-        array set ::env $saved
-    }
+    lassign [bench_command [tt_settings [file join $work bench]] psrr] status output
     if {$status} {
         error "bench psrr failed: $output"
     }

@@ -381,40 +381,24 @@ proc startup_child_seconds {} {
 # Runs decks in child processes, at most workers at a time. Returns a dict
 # from folder to the child's CPU seconds or to its error.
 proc startup_run_all {jobs workers} {
-    global startup_queue startup_running startup_done startup_script
-    set startup_queue $jobs
-    set startup_running 0
-    set startup_done [dict create]
-    while {[llength $startup_queue] || $startup_running} {
-        while {[llength $startup_queue] && $startup_running < $workers} {
-            set startup_queue [lassign $startup_queue deck folder]
-            set command [list [info nameofexecutable] $startup_script -run $deck $folder]
-            set pipe [open |[concat $command [list 2>@1]] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list startup_child_output $pipe $folder]
-            incr startup_running
+    global startup_script
+    set commands {}
+    foreach {deck folder} $jobs {
+        lappend commands $folder [list [info nameofexecutable] $startup_script -run $deck $folder]
+    }
+    set result [dict create]
+    dict for {folder run} [run_children $commands $workers] {
+        lassign $run failed text
+        if {$failed} {
+            dict set result $folder [list error $text]
+            puts "failed: $folder"
+        } elseif {![regexp {cpu_s = (\S+)} $text -> seconds]} {
+            dict set result $folder [list error "no CPU time printed"]
+        } else {
+            dict set result $folder [list seconds $seconds]
         }
-        vwait startup_running
     }
-    return $startup_done
-}
-
-proc startup_child_output {pipe folder} {
-    global startup_running startup_done startup_text
-    append startup_text($folder) [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} {
-        dict set startup_done $folder [list error [string trim $startup_text($folder)]]
-        puts "failed: $folder"
-    } elseif {![regexp {cpu_s = (\S+)} $startup_text($folder) -> seconds]} {
-        dict set startup_done $folder [list error "no CPU time printed"]
-    } else {
-        dict set startup_done $folder [list seconds $seconds]
-    }
-    incr startup_running -1
+    return $result
 }
 
 # Commit of the checkout, or the working tree over it when the files the

@@ -406,21 +406,16 @@ proc habsize::benches::noise_lines {flat output sweep table} {
 # input-referred one. The shot noise of the gate and junction currents,
 # which the input node integrates, stays out of both parts.
 proc habsize::benches::noise {values cell inputs params} {
-    variable bias_lines
     variable cds_interval
     set params [check_params $params]
-    set folder [dict get $values dir]
-    lassign [habsize::cut::netlist [dict get $values netlist] $cell $inputs 0] flat text
-    set cell_path [file join $folder [dict get $flat cell]_outputs.spice]
-    habsize::write_file $cell_path $text
+    lassign [outputs_cell $values $cell $inputs] flat cell_path held
 
-    set run [file join $folder noise]
+    set run [file join [dict get $values dir] noise]
     set deck [file join $run noise.sp]
     foreach old [glob -nocomplain -directory $run noise_*.txt] {
         file delete $old
     }
     habsize::write_file $deck [noise_deck $flat $values $cell_path $params]
-    set held [expr {[llength $bias_lines] + [llength [dict get $flat added]]}]
     set output [run_checked $deck $run $held]
     set outputs [lmap input $inputs {output_of $flat $input}]
     set printed [dict get [habsize::spice::figures $output {cx_f noise_table}] cx_f]
@@ -444,6 +439,18 @@ proc habsize::benches::noise {values cell inputs params} {
         dict lappend figures raw_uv [format %.2f [expr {sqrt([habsize::noise::integrate $freqs $total]) * 1e6}]]
     }
     return $figures
+}
+
+# The cell with its OTA outputs on ports and the inputs left whole, written
+# into the run folder, for the benches of the static and tracking phases;
+# returns the flat cell, the file and the count of lines the operating-point
+# check must hold (the bias lines and each OTA output)
+proc habsize::benches::outputs_cell {values cell inputs} {
+    variable bias_lines
+    lassign [habsize::cut::netlist [dict get $values netlist] $cell $inputs 0] flat text
+    set cell_path [file join [dict get $values dir] [dict get $flat cell]_outputs.spice]
+    habsize::write_file $cell_path $text
+    list $flat $cell_path [expr {[llength $bias_lines] + [llength [dict get $flat added]]}]
 }
 
 # Every figure printed as often as the deck prints it
@@ -487,18 +494,13 @@ proc habsize::benches::loop {values cell inputs params} {
 # Supply rejection of every channel in one run, in the order of the inputs
 proc habsize::benches::psrr {values cell inputs params} {
     variable psrr_counts
-    variable bias_lines
     set params [check_params $params]
-    set folder [dict get $values dir]
-    lassign [habsize::cut::netlist [dict get $values netlist] $cell $inputs 0] flat text
-    set cell_path [file join $folder [dict get $flat cell]_outputs.spice]
-    habsize::write_file $cell_path $text
+    lassign [outputs_cell $values $cell $inputs] flat cell_path held
 
-    set run [file join $folder psrr]
+    set run [file join [dict get $values dir] psrr]
     set deck [file join $run psrr.sp]
     habsize::write_file $deck [psrr_deck $flat $values $cell_path $params]
     set counts [dict map {name count} $psrr_counts {expr {$count * [llength $inputs]}}]
-    set held [expr {[llength $bias_lines] + [llength [dict get $flat added]]}]
     set figures [habsize::spice::figures [run_checked $deck $run $held] [dict keys $counts]]
     counted $figures $counts $deck
 }

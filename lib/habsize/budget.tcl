@@ -578,7 +578,7 @@ proc habsize::budget::report {result} {
             (thermal one pole a device [uv [dict get $total bandlimited]] uV, 1/f by the memo's split\
             [uv [dict get $memo power]] uV with f^-[format %.2f [dict get $memo alpha]]\
             and a break at [format %.0f [expr {[dict get $memo break] / 1e3}]] kHz, currents exact)" \
-        "clamp kT/C at [format %.4f [expr {[dict get $result cx] * 1e12}]] pF:              [uv $clamp] uV" \
+        [format "%-46s %s uV" "clamp kT/C at [format %.4f [expr {[dict get $result cx] * 1e12}]] pF:" [uv $clamp]] \
         "output noise with the clamp:                   [uv [expr {$grand + $clamp}]] uV" \
         "input-referred 1/f corner:                     [format %.1f [expr {[dict get $result corner] / 1e3}]] kHz" ""
 

@@ -26,11 +26,13 @@ op
 let gm1 = @GM1@
 let gm_sink = @GMSINK@
 let gm_mirror = @GMMIRROR@
+let cpair = @CPAIR@
 let vout = v(out)
 echo "out_v = $&vout"
 echo "gm1_s = $&gm1"
 echo "gm_sink_s = $&gm_sink"
 echo "gm_mirror_s = $&gm_mirror"
+echo "cpair_f = $&cpair"
 
 * spectra in V^2/Hz, at 1 kHz, 10 kHz, 100 kHz and 1 MHz, with the
 * contribution of every device

@@ -1,36 +1,247 @@
 # Output noise after CDS
 
-Work in progress (issue 16). What exists and what each figure came from:
+The binding row is 700 uV rms at each output after CDS (`output_noise`,
+figure `noise.out_uv`); the stretch row asks for an input-referred 1/f
+corner of the OTA of at most 100 kHz (`flicker_corner`, figure
+`noise.corner_khz`). Two habsize commands serve them:
 
-- `bin/habsize bench noise -cell readout` runs .noise on the static phase
-  (reset and clamp open, sample closed, 2 pF source, nominal load) from
-  100 Hz to 100 GHz at 20 points a decade, applies the CDS transfer
-  4 sin^2(pi f dt) with dt = 300 ns exactly on each piece of the table, and
-  adds the clamp's kT/C from the capacitance of X and the hold node read by
-  an AC current at 10 kHz. The DC paths of the static phase are 1 GH
-  inductors, which set the operating point and add no noise.
-- `bin/habsize budget readout -method inject` injects 1 pA between drain and
-  source of every device (and from gate to source for the gate current's
-  shot noise), takes each device's drain and gate current noise from a
-  one-device .noise at its own operating point, with the parts by source,
-  and sums the terms by group, with the exact CDS weighting and the memo's
-  band-limited form.
+- `bin/habsize bench noise -cell readout`, the command bench that sign-off
+  runs at tt, ss_hot and ff_cold;
+- `bin/habsize budget readout -method inject`, the injection budget of the
+  memo (A Low Noise Output Stage for a CCD Transversal Filter, Section IV
+  and Appendix A), which says where the noise comes from and is held
+  against ngspice .noise of the same case.
 
-Figures of single runs on the schematic at tt on 2026-12-24 (this
-session's runs in /tmp, not kept):
+Both look at the static phase: reset and clamp open, sample closed, the
+2 pF source on each input and the nominal 2.5 fF load on each output. The
+DC paths of that phase are 1 GH inductors from each OTA output to its input
+and from each output to vdc, which set the operating point and add no
+noise. The CDS interval dt is 300 ns, from the clamp's release to the
+sample's release.
 
-| figure | value |
-|---|---|
-| bench: out_uv (both channels) | 574.7 uV |
-| bench: CDS part of .noise to 100 GHz | 572.3 uV |
-| bench: clamp kT/C at 1.5037 pF | 52.5 uV |
-| bench: corner_khz | 595.7 kHz |
-| budget: after CDS, exact weighting, 100 Hz to 1 GHz | 571.0 uV |
-| budget: after CDS, memo's band-limited form | 571.3 uV |
-| budget: .noise of the same case and range | 565.9 uV |
-| budget against .noise, worst ratio in power | 1.137 at 501 MHz (within 0.6 % up to 10 MHz) |
-| budget: power by group | sinks 35.4 %, mirror 29.1 %, pair about 21 %, stage 2 4.2 %, load 4.7 % |
+All figures below are of the schematic. The readout is not drawn yet, so
+the row stays in `signoff/pending` until issue 20 judges it on the
+extracted netlist.
 
-Not done yet: the noise bench is not in signoff/readout.toml, the budget at
-ss_hot and ff_cold, the test of the budget against .noise in CI, the hand
-calculation of out_uv, and the levers. The pending rows stay.
+## Noise bench
+
+The bench runs .noise from 100 Hz to 100 GHz at 20 points a decade, so the
+sample switch's own noise with Ch is inside it, and weights the output
+spectrum with the CDS transfer 4 sin^2(pi f dt), integrated exactly on each
+piece of the table with the spectrum taken as a power law between points.
+It adds the clamp's kT/C once, from the capacitance at X and the hold node
+(one node through the closed sample switch), which it reads with an AC
+current at 10 kHz. It does not add the sample switch's kT/C, which .noise
+already holds (review R8). The 1/f corner is the frequency where the summed
+1/f spectrum at the output crosses the summed thermal spectrum; the OTA's
+devices carry almost all of both, so it stands for the OTA's
+input-referred corner.
+
+Single runs of `bin/habsize bench noise -cell readout` on the schematic on
+2026-12-24, with the corner headers that `habsize budget` writes (the same
+models, temperature and supply as sign-off's); both channels print the
+same figures:
+
+| corner | out_uv | of which .noise after CDS | clamp kT/C | C at X and hold | corner_khz | .noise before CDS |
+|---|---|---|---|---|---|---|
+| tt | 574.7 uV | 572.3 uV | 52.5 uV | 1.5037 pF | 595.7 kHz | 462.3 uV |
+| ss_hot | 588.7 uV | 586.2 uV | 54.7 uV | 1.6525 pF | 612.1 kHz | 478.6 uV |
+| ff_cold | 547.1 uV | 544.9 uV | 48.7 uV | 1.3550 pF | 577.0 kHz | 450.7 uV |
+
+The worst is 588.7 uV at ss_hot, 16 % under the 700 uV row in rms. The 1/f
+corner misses the 100 kHz stretch row by about six times at every corner.
+Sign-off's own run of the bench (`signoff run signoff/readout.toml`, in CI)
+prints the same figures as `output_noise/schematic`.
+
+### Hand calculation
+
+`tests/noise.test` (test out-hand) holds out_uv at tt against a hand value
+built from the OTA's operating point at tt (gm1, gm_sink, gm_mirror and the
+pair's gate capacitance from an .op of readout_ota in the amplify
+configuration) and the spec's capacitors:
+
+- input-referred white noise of the OTA,
+  S = 8kT (2/3) / gm1 (F_p + F_n gm_sink/gm1 + F_p gm_mirror/gm1), with the
+  kit's thermal-noise factors FNTO (1.85 for the PMOS): 24.16 nV/sqrt(Hz),
+  with gm_sink/gm1 = 3.22 and gm_mirror/gm1 = 0.81;
+- noise gain NG = 1 + (Csrc + Cpair) / Cf = 5.494, with Cpair = 0.247 pF;
+- closed-loop bandwidth gm1 / (2 pi Cm NG) = 8.68 MHz with the drawn
+  Cm = 0.830 pF, a one-pole noise bandwidth of pi/2 times that, so
+  S NG gm1 / (4 Cm) at the OTA output;
+- Cc / (Cc + Ch) = 2/3 of it at the hold node, and twice the power after
+  CDS, as the loop's time constant (18 ns) is far below dt: 462.1 uV;
+- the sample switch's kT/C at the hold node, kT Cc / ((Cc + Ch) Ch),
+  doubled by CDS: 105.1 uV; the clamp's kT / (Cc + Ch), once: 52.6 uV.
+
+The hand value is 476.8 uV against the bench's 574.7 uV, 1.45 in power.
+The hand value leaves out the OTA's 1/f noise, the cascodes, stage 2 and
+its load, the tail, the bias and the gate currents, so the bench must lie
+above it; the test holds the ratio in power between 1 and 2, which a factor
+of 2 in the bench's power either way leaves.
+
+## Injection budget
+
+For each device, the budget places a 1 pA AC current between drain and
+source and reads the transimpedance to the channel's output from 100 Hz to
+1 GHz at 10 points a decade. Devices whose drains and sources sit on the
+same two nets share one injection: 217 devices of the readout sit on 99
+pairs of nets. The AC runs share one deck, which ends with .noise of the
+same case for the comparison.
+
+Each device's noise comes from the kit's model at its own operating point:
+the deck prints every net's voltage, and a one-device .noise with the
+terminals held at those voltages (one run for each distinct bias point,
+32 in all) gives the drain current noise split by PSP's named sources.
+The thermal part is the channel noise (idid, ididedge), the induced gate
+noise (igig, which the kit's PSP puts almost wholly into the drain current)
+and the parasitic resistances; the 1/f part is the drain total less every
+named source; the shot noise of the gate current (igs, igd) is injected
+from gate to source. Resistors take their own .noise; the MIM capacitors
+make none.
+
+Each term's output spectrum is summed in quadrature at each frequency, and
+the CDS transfer is applied two ways, both printed:
+
+- the exact weighting 4 sin^2(pi f dt) on the spectrum;
+- the memo's band-limited form v^2 = 2 |vn|^2 / (4 RC) (1 - exp(-dt/RC)),
+  each device's thermal term taken as one pole with the same
+  low-frequency density and the same total power, and the 1/f part split
+  into five band-limited white sources as in the memo's Section IV.D:
+  a line f^-alpha fitted up to 10 kHz, a break where the 1/f spectrum
+  falls to half of the line, poles at the break over 4^k, and coefficients
+  0.82 sqrt(2) sqrt(4^(k alpha) - sum) (2.13, 3.05, 5.80, 10.64 and 19.58
+  for alpha = 0.88, the memo's 19.6 in its last place).
+
+### Figures at three corners
+
+`make budget` on 2026-12-24 (build/budget/CORNER/budget.txt, not kept),
+channel 1, power by group after CDS with the exact weighting:
+
+| group | devices | tt thermal / 1/f, uV | tt power | ss_hot thermal / 1/f, uV | ss_hot power | ff_cold thermal / 1/f, uV | ff_cold power |
+|---|---|---|---|---|---|---|---|
+| pair | 8 | 256.4 / 49.6 | 20.9 % | 260.1 / 54.0 | 20.6 % | 246.1 / 43.9 | 21.2 % |
+| tail | 5 | 32.5 / 3.1 | 0.3 % | 30.6 / 3.3 | 0.3 % | 34.2 / 3.0 | 0.4 % |
+| sinks | 8 | 338.7 / 28.5 | 35.4 % | 338.0 / 29.9 | 33.6 % | 331.7 / 26.5 | 37.5 % |
+| NMOS cascodes | 8 | 74.6 / 3.4 | 1.7 % | 69.4 / 3.8 | 1.4 % | 78.5 / 3.1 | 2.1 % |
+| mirror | 4 | 255.6 / 171.5 | 29.1 % | 264.9 / 194.5 | 31.5 % | 238.3 / 144.2 | 26.3 % |
+| PMOS cascodes | 8 | 48.2 / 3.5 | 0.7 % | 42.6 / 3.7 | 0.5 % | 53.2 / 3.4 | 1.0 % |
+| stage 2 | 5 | 116.1 / 7.1 | 4.2 % | 116.1 / 7.7 | 3.9 % | 111.5 / 6.3 | 4.2 % |
+| load | 32 | 123.8 / 5.1 | 4.7 % | 124.9 / 5.8 | 4.6 % | 118.9 / 4.5 | 4.8 % |
+| bias | 23 | 65.4 / 8.8 | 1.3 % | 73.2 / 10.4 | 1.6 % | 57.4 / 7.4 | 1.1 % |
+| switches | 17 | 55.6 / 0.0 | 1.0 % | 69.1 / 0.0 | 1.4 % | 44.6 / 0.0 | 0.7 % |
+| other channel | 97 | 42.4 / 4.6 | 0.6 % | 40.0 / 5.1 | 0.5 % | 45.0 / 4.0 | 0.7 % |
+
+The pair, tail, sinks and the rest are the channel's OTA; "stage 2" holds
+MN5 and the zero resistor, "load" the 32 units of MP6, "switches" the
+reset, clamp and sample switches, the reset dummy and their phase
+inverters, and "other channel" every device of channel 2, whose noise
+reaches out1 through the shared bias lines. The OTA's two dummy units
+(MPDa and MPDb, every terminal on vdd) make no noise.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| thermal after CDS | 541.3 uV | 548.4 uV | 521.2 uV |
+| 1/f after CDS | 181.4 uV | 204.7 uV | 153.5 uV |
+| gate currents after CDS | 2.5 uV | 1.2 uV | 5.3 uV |
+| total, exact weighting | 571.0 uV | 585.4 uV | 543.5 uV |
+| total, memo's band-limited form | 571.3 uV | 584.9 uV | 526.6 uV |
+| of which 1/f by the memo's split | 183.6 uV (f^-0.99, break 7.36 MHz) | 204.4 uV (f^-1.00, break 6.28 MHz) | 76.8 uV (f^-0.87, break 522 kHz) |
+| clamp kT/C | 52.5 uV | 54.7 uV | 48.7 uV |
+| with the clamp | 573.4 uV | 588.0 uV | 545.7 uV |
+| 1/f corner | 592.7 kHz | 609.5 kHz | 573.6 kHz |
+| .noise of the same case, after CDS | 565.9 uV | 581.2 uV | 537.7 uV |
+| worst ratio to .noise in power | 1.137 at 501 MHz | 1.115 at 398 MHz | 1.158 at 631 MHz |
+
+What the split says: the thermal noise carries 90 % of the power at tt and
+the 1/f noise 10 %. The sinks carry the most, because their gm is 3.2
+times gm1; the mirror comes next, with most of the 1/f (171.5 of the 181.4
+uV at tt), as its 3.04/0.5 um units are the smallest gates in the signal
+path; the pair is a fifth. The OTA's second stage and its load add about
+9 %; the switches, the bias and the other channel about 3 % together.
+
+### Against .noise
+
+At each decade that the report prints from 100 Hz to 10 MHz, the budget's
+spectrum at out1 and .noise's agree within 0.6 % in power at all three
+corners. Above that the budget reads
+higher: 2.5 % at 100 MHz and 11 % at 1 GHz at tt, with the worst point
+between 400 and 650 MHz. In total after CDS the budget is 0.9 % higher in
+rms at tt (571.0 against 565.9 uV). The high-frequency excess was not
+traced further; the parts that the budget moves to the drain (the induced
+gate noise and the parasitic resistances' noise, which .noise injects at
+their own nodes) are the likely cause, and that was not tested.
+
+`tests/budget.test` holds this at tt in CI: the worst ratio in power at the
+71 points at most 1.5, which a factor of 2 at any decade fails; the totals
+after CDS within 10 % in power; the band-limited form within 10 % of the
+exact one; the budget's out_uv with the clamp within 5 % in power of the
+bench's (573.4 against 574.7 uV, the bench running to 100 GHz), and its
+1/f corner within 10 % of the bench's (592.7 against 595.7 kHz).
+
+### The memo's band-limited form
+
+At tt and ss_hot the memo's form lands within 0.1 % of the exact weighting.
+At ff_cold it reads 526.6 uV against 543.5 uV, because the split's 1/f part
+is 76.8 uV against 153.5 uV: the output's 1/f spectrum falls to half of its
+low-frequency line at 522 kHz there, so the split cuts it off an octave or
+more below where it still carries power (at tt the break lies at 7.36
+MHz). The single break of the memo's split does not describe that
+spectrum; why the ff_cold 1/f spectrum bends so early was not traced.
+
+The memo's own sums stand as regression tests in `tests/budget.test`:
+31, 36 and 22 uV give 52 uV, with the 49 uV of the other sources 71 uV,
+and 0.4 V over 71 uV is 75 dB, each within 0.5 uV or 0.1 dB. The Section
+IV.E terms recomputed with the split above are printed beside the memo's
+(28.6, 36.0 and 21.3 uV against 31, 36 and 22 uV) and not asserted
+(review R11).
+
+## Levers
+
+`tests/noise_levers.tcl` (`make noise-levers`) runs the noise bench at tt
+on edited copies of the schematic, one lever at a time. Its run on
+2026-12-24 gave:
+
+| lever | out_uv | change | corner_khz | of which .noise after CDS |
+|---|---|---|---|---|
+| as designed | 574.7 uV | | 595.7 kHz | 572.3 uV |
+| mirror units at 2 W and 2 L (6.08/1 um) | 549.1 uV | -4.5 % | 199.3 kHz | 546.6 uV |
+| sinks and the NMOS bias mirror at W/2 | 556.6 uV | -3.2 % | 631.3 kHz | 554.1 uV |
+| a 50 MHz pole in the sample path (ideal 9.55 kohm in series with the sample switch, a study only) | 487.1 uV | -15.2 % | 590.7 kHz | 484.3 uV |
+| Miller capacitor at 1.5 times | 515.9 uV | -10.2 % | 595.6 kHz | 513.3 uV |
+| pair at 2 W (eight units a side, same tail current) | 551.2 uV | -4.1 % | 554.3 kHz | 548.7 uV |
+| Miller capacitor at 1.5 times and pair at 2 W | 497.3 uV | -13.5 % | 554.2 kHz | 494.5 uV |
+
+Both channels read the same. What the runs showed beside the figures:
+
+- The mirror at twice the width and length keeps its W/L, so its currents
+  stay; a separate .op showed its drain 12 mV higher, with about 80 mV of
+  VDS over VDSAT left. It cuts the 1/f corner by two thirds but the total
+  by only 4.5 %, as the thermal part dominates.
+- The sinks at half width alone halve their current (they mirror the bias
+  diode) and starve the folded branches, which read falsely low; the row
+  above halves the NMOS bias mirror (MNB1, MNB2, MNB3) with them, which
+  keeps the ratios. An .op showed the currents about 3 % lower, because the
+  diode's VDS rises with its VGS, the sink's gm 20 % lower and its VDS over
+  VDSAT 63 mV at the least. The gain is small (-3.2 %) as the smaller
+  sinks bring more 1/f.
+- The sample-path pole filters the half of the power that lies above
+  10 MHz; a design would make it from the sample switch's own resistance
+  or a drawn resistor, and would have to keep the settling of the hold
+  node within the sample window.
+
+The two width and length levers move the 1/f corner; the filtering levers
+narrow the band. None of the levers' phase margins, settling or headroom
+was checked in these runs, so none is a design yet. The plan's route
+(architecture, trade of gm1 against the Miller capacitor) is more gm1 with
+a proportionally larger Miller capacitor, kept stable in the reset phase by
+a reset-only part of the Miller capacitor; the last two rows are its noise
+side at fixed tail current.
+
+## Not done here
+
+- The transient CDS bench with trnoise sources (issue 17), against which
+  the budget's sqrt(2) white factor and 1/f suppression are to be held;
+  the row `habsize:budget:trnoise_match` stays in `signoff/pending`.
+- The extracted readout (issue 20): every figure here is of the schematic.
+- CI runs the budget at tt only; ss_hot and ff_cold come from `make
+  budget`, outside CI.
