@@ -109,6 +109,48 @@ test crossing-never {a 1/f part that never falls to the white part fails} -body 
     habsize::noise::crossing {1e2 1e3} {3.0 2.5} {2.0 2.0}
 } -returnCodes error -result {the 1/f part stays above the white part up to 1e3 Hz}
 
+# The memo's split on an output 1/f spectrum: A/f^alpha with one pole at
+# fb, which falls to half of the line at fb; below about 300 Hz a
+# flattening like that of ff_cold (half the line at 100 Hz), which the fit's
+# decade from 1 kHz leaves out
+proc memo_spectrum {alpha fb {flat 0}} {
+    set freqs [decades 100 1e9]
+    set values [lmap f $freqs {expr {1e-12 / pow($f, $alpha) / (1 + pow($f / $fb, 2))
+        / ($flat ? 1 + pow(100.0 / $f, 4) : 1)}}]
+    list $freqs $values
+}
+
+test memo-flicker-line {the fit reads alpha and the break at fb, with and without the flattening} -body {
+    set result {}
+    foreach {alpha fb flat} {1.0 2e6 0 0.88 5e5 0 1.0 2e6 1} {
+        lassign [memo_spectrum $alpha $fb $flat] freqs values
+        lassign [habsize::budget::memo_flicker $freqs $values 300e-9] power fitted break
+        lappend result [format %.3f $fitted] [expr {abs($break / $fb - 1) < 0.02}]
+    }
+    return $result
+} -result {1.000 1 0.880 1 1.000 1}
+
+# The split's power after CDS against the exact weighting of the same
+# spectrum: with a clean f^-1 line and one pole at 2 MHz the two agree
+# within 30 % in power, which a factor of 2 in either fails
+test memo-flicker-power {the split against the exact weighting within 30 % in power} -body {
+    lassign [memo_spectrum 1.0 2e6] freqs values
+    set split [lindex [habsize::budget::memo_flicker $freqs $values 300e-9] 0]
+    set exact [habsize::noise::integrate_cds $freqs $values 300e-9]
+    puts "memo split: [format %.4g $split] against [format %.4g $exact] V^2 exact"
+    within $split $exact 0.3
+} -result 1
+
+test memo-flicker-zero {a zero inside the fit's decade fails} -body {
+    lassign [memo_spectrum 1.0 2e6] freqs values
+    lset values 12 0.0
+    habsize::budget::memo_flicker $freqs $values 300e-9
+} -returnCodes error -match glob -result {the 1/f spectrum is zero at * Hz, inside the fit's decade}
+
+test memo-flicker-short {a table with fewer than three points in the fit's decade fails} -body {
+    habsize::budget::memo_flicker {100 1000 1e5 1e6} {1e-14 1e-15 1e-17 1e-18} 300e-9
+} -returnCodes error -result {the 1/f fit needs three points from 1e3 to 10e3 Hz, not 1}
+
 # The worst ratio in power picks the largest either way round
 test worst-orders {the worst ratio is the same with the spectra swapped} -body {
     set freqs {1 2 3 4}
@@ -197,7 +239,7 @@ test budget-match-total {budget against .noise after CDS within 10 % in power} -
 } -result 1
 
 # The memo's band-limited form against the exact weighting on the same
-# spectra: 571.3 against 571.0 uV at tt (doc/noise.md)
+# spectra: 570.7 against 571.0 uV at tt (doc/noise.md)
 test budget-forms {the band-limited form within 10 % in power of the exact weighting} -body {
     set figures [budget_figures]
     within [expr {pow([dict get $figures bandlimited_uv], 2)}] [expr {pow([dict get $figures budget_uv], 2)}] 0.1

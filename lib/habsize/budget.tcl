@@ -9,8 +9,12 @@ namespace eval habsize::budget {
     variable start 100
     variable stop 1e9
 
-    # The 1/f line of the memo's split is fitted up to this frequency, and
-    # the break is where the 1/f spectrum falls to half of the line
+    # The 1/f line of the memo's split is fitted over this decade, and the
+    # break is where the 1/f spectrum falls to half of the line. Below about
+    # 300 Hz the output's 1/f spectrum flattens at ff_cold (slope 0.44 from
+    # 100 to 316 Hz), and a fit from 100 Hz read f^-0.87 there and put the
+    # break at 522 kHz (doc/noise.md).
+    variable flicker_fit_bottom 1e3
     variable flicker_fit_top 10e3
 
     # Device groups by the names habsize writes: OTA roles, the zero
@@ -315,24 +319,32 @@ proc habsize::budget::sweep {} {
     return $freqs
 }
 
-# The memo's split on a 1/f output spectrum: the line fitted below
-# flicker_fit_top, the break where the spectrum falls to half of the line,
-# and the five band-limited sources. Returns the power after CDS, the
-# exponent, the break and the line's density at the break.
+# The memo's split on a 1/f output spectrum: the line fitted from
+# flicker_fit_bottom to flicker_fit_top, the break where the spectrum falls
+# to half of the line, and the five band-limited sources. Returns the power
+# after CDS, the exponent, the break and the line's density at the break.
 proc habsize::budget::memo_flicker {freqs spectrum dt} {
+    variable flicker_fit_bottom
     variable flicker_fit_top
+    set first -1
     set xs {}
     set ys {}
+    set index -1
     foreach f $freqs value $spectrum {
-        if {$f > $flicker_fit_top} break
+        incr index
+        if {$f < $flicker_fit_bottom * (1 - 1e-9)} continue
+        if {$f > $flicker_fit_top * (1 + 1e-9)} break
         if {$value <= 0} {
-            habsize::fail "the 1/f spectrum is zero at $f Hz, below the fit's top"
+            habsize::fail "the 1/f spectrum is zero at $f Hz, inside the fit's decade"
+        }
+        if {$first < 0} {
+            set first $index
         }
         lappend xs [expr {log10($f)}]
         lappend ys [expr {log10($value)}]
     }
     if {[llength $xs] < 3} {
-        habsize::fail "the 1/f fit needs three points below $flicker_fit_top Hz, not [llength $xs]"
+        habsize::fail "the 1/f fit needs three points from $flicker_fit_bottom to $flicker_fit_top Hz, not [llength $xs]"
     }
     set n [llength $xs]
     set mx [expr {[tcl::mathop::+ {*}$xs] / $n}]
@@ -347,7 +359,9 @@ proc habsize::budget::memo_flicker {freqs spectrum dt} {
     set alpha [expr {-$slope}]
     set line [lmap f $freqs {expr {pow(10, $my + $slope * (log10($f) - $mx))}}]
     set half [lmap value $line {expr {0.5 * $value}}]
-    set break [habsize::noise::crossing $freqs $spectrum $half]
+    # the break is sought from the fit's bottom up
+    set break [habsize::noise::crossing [lrange $freqs $first end] [lrange $spectrum $first end] \
+        [lrange $half $first end]]
     set v_break [expr {sqrt(pow(10, $my + $slope * (log10($break) - $mx)))}]
     set power [habsize::noise::flicker_cds $v_break $break [habsize::noise::flicker_split $alpha] $dt]
     list $power $alpha $break $v_break

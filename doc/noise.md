@@ -50,12 +50,15 @@ same figures:
 
 The worst is 588.7 uV at ss_hot, 16 % under the 700 uV row in rms. The 1/f
 corner misses the 100 kHz stretch row by about six times at every corner.
-Sign-off's own run of the bench (`signoff run signoff/readout.toml`, in CI)
-prints the same figures as `output_noise/schematic`.
+Sign-off's own run of the bench in the clean-clone CI run of commit 94f9555
+on 2026-12-24 judged `output_noise/schematic` at 588.71 uV at ss_hot, its
+three values from 547.11 to 588.71 uV, and printed the stretch row
+flicker_corner as missed, 577 to 612.1 kHz.
 
 ### Hand calculation
 
-`tests/noise.test` (test out-hand) holds out_uv at tt against a hand value
+`tests/noise.test` (test out-hand; the figures below are of its run on
+2026-12-24) holds out_uv at tt against a hand value
 built from the OTA's operating point at tt (gm1, gm_sink, gm_mirror and the
 pair's gate capacitance from an .op of readout_ota in the amplify
 configuration) and the spec's capacitors:
@@ -68,16 +71,17 @@ configuration) and the spec's capacitors:
 - closed-loop bandwidth gm1 / (2 pi Cm NG) = 8.68 MHz with the drawn
   Cm = 0.830 pF, a one-pole noise bandwidth of pi/2 times that, so
   S NG gm1 / (4 Cm) at the OTA output;
-- Cc / (Cc + Ch) = 2/3 of it at the hold node, and twice the power after
+- Cc / (Cc + Ch) = 2/3 of its voltage at the hold node, and twice the power after
   CDS, as the loop's time constant (18 ns) is far below dt: 462.1 uV;
 - the sample switch's kT/C at the hold node, kT Cc / ((Cc + Ch) Ch),
   doubled by CDS: 105.1 uV; the clamp's kT / (Cc + Ch), once: 52.6 uV.
 
-The hand value is 476.8 uV against the bench's 574.7 uV, 1.45 in power.
-The hand value leaves out the OTA's 1/f noise, the cascodes, stage 2 and
-its load, the tail, the bias and the gate currents, so the bench must lie
-above it; the test holds the ratio in power between 1 and 2, which a factor
-of 2 in the bench's power either way leaves.
+The hand value is 476.8 uV against the bench's 574.7 uV, 1.45 in power. The
+hand value leaves out the OTA's 1/f noise, PSP's induced gate noise (0.29
+of the channel noise at the output, see Against .noise below), the
+cascodes, stage 2 and its load, the tail, the bias and the gate currents,
+so the bench must lie above it; the test holds the ratio in power between 1
+and 2, which a factor of 2 in the bench's power either way leaves.
 
 ## Injection budget
 
@@ -107,15 +111,15 @@ the CDS transfer is applied two ways, both printed:
   each device's thermal term taken as one pole with the same
   low-frequency density and the same total power, and the 1/f part split
   into five band-limited white sources as in the memo's Section IV.D:
-  a line f^-alpha fitted up to 10 kHz, a break where the 1/f spectrum
-  falls to half of the line, poles at the break over 4^k, and coefficients
+  a line f^-alpha fitted from 1 kHz to 10 kHz, a break where the 1/f
+  spectrum falls to half of the line, poles at the break over 4^k, and coefficients
   0.82 sqrt(2) sqrt(4^(k alpha) - sum) (2.13, 3.05, 5.80, 10.64 and 19.58
   for alpha = 0.88, the memo's 19.6 in its last place).
 
 ### Figures at three corners
 
-`make budget` on 2026-12-24 (build/budget/CORNER/budget.txt, not kept),
-channel 1, power by group after CDS with the exact weighting:
+`make budget` on 2026-12-24 with the fit from 1 kHz (build/budget/CORNER/budget.txt,
+not kept), channel 1, power by group after CDS with the exact weighting:
 
 | group | devices | tt thermal / 1/f, uV | tt power | ss_hot thermal / 1/f, uV | ss_hot power | ff_cold thermal / 1/f, uV | ff_cold power |
 |---|---|---|---|---|---|---|---|
@@ -144,8 +148,8 @@ reaches out1 through the shared bias lines. The OTA's two dummy units
 | 1/f after CDS | 181.4 uV | 204.7 uV | 153.5 uV |
 | gate currents after CDS | 2.5 uV | 1.2 uV | 5.3 uV |
 | total, exact weighting | 571.0 uV | 585.4 uV | 543.5 uV |
-| total, memo's band-limited form | 571.3 uV | 584.9 uV | 526.6 uV |
-| of which 1/f by the memo's split | 183.6 uV (f^-0.99, break 7.36 MHz) | 204.4 uV (f^-1.00, break 6.28 MHz) | 76.8 uV (f^-0.87, break 522 kHz) |
+| total, memo's band-limited form | 570.7 uV | 585.0 uV | 543.6 uV |
+| of which 1/f by the memo's split | 181.7 uV (f^-1.00, break 7.84 MHz) | 204.6 uV (f^-1.00, break 6.24 MHz) | 155.2 uV (f^-0.99, break 9.65 MHz) |
 | clamp kT/C | 52.5 uV | 54.7 uV | 48.7 uV |
 | with the clamp | 573.4 uV | 588.0 uV | 545.7 uV |
 | 1/f corner | 592.7 kHz | 609.5 kHz | 573.6 kHz |
@@ -166,10 +170,21 @@ spectrum at out1 and .noise's agree within 0.6 % in power at all three
 corners. Above that the budget reads
 higher: 2.5 % at 100 MHz and 11 % at 1 GHz at tt, with the worst point
 between 400 and 650 MHz. In total after CDS the budget is 0.9 % higher in
-rms at tt (571.0 against 565.9 uV). The high-frequency excess was not
-traced further; the parts that the budget moves to the drain (the induced
-gate noise and the parasitic resistances' noise, which .noise injects at
-their own nodes) are the likely cause, and that was not tested.
+rms at tt (571.0 against 565.9 uV).
+
+The excess is PSP's induced gate noise (igig). A run of the budget at tt
+on 2026-12-24 from a copy of the tree in /tmp, with the thermal part cut
+to the channel noise alone (idid and ididedge; igig then falls into the
+rest), read the channel noise at 1.000 of .noise's at every printed decade
+from 100 Hz to 1 GHz, and the rest at 1.006 at 1 MHz, 1.113 at 100 MHz and
+1.79 at 1 GHz. In .noise of the same case the output's share from igig is
+0.29 of the channel noise's at 1 MHz and 10 MHz, 0.36 at 251 MHz and 0.17
+at 1 GHz (an .noise run that summed each kind of source over the 215 MOS
+devices); gate resistance adds under 1e-4 of it, and the kit's PSP cards
+give the other parasitic resistances no noise. The budget takes igig as
+part of the drain current, as the one-device run with held terminals
+shows it, and so gives it the drain's transfer; in the circuit it enters
+at the gate, whose transfer differs above about 100 MHz.
 
 `tests/budget.test` holds this at tt in CI: the worst ratio in power at the
 71 points at most 1.5, which a factor of 2 at any decade fails; the totals
@@ -180,13 +195,21 @@ bench's (573.4 against 574.7 uV, the bench running to 100 GHz), and its
 
 ### The memo's band-limited form
 
-At tt and ss_hot the memo's form lands within 0.1 % of the exact weighting.
-At ff_cold it reads 526.6 uV against 543.5 uV, because the split's 1/f part
-is 76.8 uV against 153.5 uV: the output's 1/f spectrum falls to half of its
-low-frequency line at 522 kHz there, so the split cuts it off an octave or
-more below where it still carries power (at tt the break lies at 7.36
-MHz). The single break of the memo's split does not describe that
-spectrum; why the ff_cold 1/f spectrum bends so early was not traced.
+At all three corners the memo's form lands within 0.1 % of the exact
+weighting in rms (570.7 against 571.0 uV at tt). The 1/f line is fitted
+over the decade from 1 kHz to 10 kHz. The first runs of `make budget` on
+2026-12-24 fitted it from 100 Hz, and at ff_cold that read f^-0.87, put
+the break at 522 kHz and gave 76.8 uV of 1/f by the split against 153.5
+uV by the exact weighting (526.6 against 543.5 uV in all): below about
+300 Hz the output's 1/f spectrum at ff_cold flattens (its slope in .noise
+is 0.44 from 100 to 316 Hz and 0.87 from 316 Hz to 1 kHz, against 1.00
+from 1 kHz to 1 MHz), which tilts a fit that starts at 100 Hz. Why it
+flattens there was not traced; the CDS weighting passes 3.5e-8 of the power
+at 100 Hz, so it does not touch the figure. `tests/budget.test` holds the
+fit on made spectra: f^-1 and f^-0.88 with one pole at the break, and
+f^-1 with a flattening below 300 Hz, each read within 0.001 in the exponent
+and 2 % at the break, and the split's power within 30 % of the exact
+weighting (within 7 % on that spectrum).
 
 The memo's own sums stand as regression tests in `tests/budget.test`:
 31, 36 and 22 uV give 52 uV, with the 49 uV of the other sources 71 uV,
