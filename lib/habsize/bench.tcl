@@ -40,12 +40,7 @@ proc habsize::bench::loop_deck {bench netlist params corner} {
     if {![dict exists $corners $corner]} {
         habsize::fail "no corner '$corner'"
     }
-    if {![file readable $bench]} {
-        habsize::fail "bench $bench: not found"
-    }
-    set channel [open $bench r]
-    set deck [read $channel]
-    close $channel
+    set deck [habsize::read_file $bench bench]
     if {[regexp -line {^\.(temp|param vdd)\M} $deck]} {
         habsize::fail "bench $bench sets its own supply or temperature, which sign-off sets"
     }

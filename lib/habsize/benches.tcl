@@ -70,12 +70,7 @@ proc habsize::benches::signoff_values {} {
 
 # Bench parameters must leave the supply and temperature to the header
 proc habsize::benches::check_params {params} {
-    if {![file readable $params]} {
-        habsize::fail "bench parameters $params: not found"
-    }
-    set channel [open $params r]
-    set text [read $channel]
-    close $channel
+    set text [habsize::read_file $params "bench parameters"]
     if {[regexp -nocase -line {^\s*\.temp\M|^\s*\.param\M.*\mvdd\s*=} $text]} {
         habsize::fail "bench parameters $params set the supply or temperature, which sign-off sets"
     }

@@ -24,12 +24,7 @@ proc habsize::charac::finite {value} {
 
 # Temperatures of the [[corner]] tables of a limits file, as process -> temps
 proc habsize::charac::corner_temps {path} {
-    if {![file readable $path]} {
-        habsize::fail "limits file $path: not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [habsize::read_file $path "limits file"]
 
     set corners {}
     set corner ""

@@ -86,12 +86,7 @@ proc habsize::cut::words {line where} {
 # Cards of a netlist file as line number and lower-case text, with
 # comments dropped and continuation lines joined
 proc habsize::cut::cards {path} {
-    if {![file readable $path]} {
-        habsize::fail "netlist $path: not found"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [habsize::read_file $path netlist] \n]
 
     set cards {}
     set number 0

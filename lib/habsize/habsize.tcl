@@ -17,6 +17,19 @@ proc habsize::check_kit {kit} {
     return $kit
 }
 
+# Text of a file; what names it in the message when it is not there
+proc habsize::read_file {path what} {
+    if {![file readable $path]} {
+        fail "$what $path: not found"
+    }
+    set channel [open $path r]
+    try {
+        return [::read $channel]
+    } finally {
+        close $channel
+    }
+}
+
 # Write through a temporary name so a failed run leaves the old file whole
 proc habsize::write_file {path text} {
     file mkdir [file dirname $path]

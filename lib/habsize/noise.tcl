@@ -251,12 +251,7 @@ proc habsize::noise::crossing {freqs first second} {
 # frequency and value for each vector. Returns the frequencies and a list of
 # value columns. Every row must have the same frequency in each pair.
 proc habsize::noise::read_table {path count} {
-    if {![file readable $path]} {
-        habsize::fail "noise table $path: not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [habsize::read_file $path "noise table"]
     set freqs {}
     set columns [lrepeat $count {}]
     set number 0

@@ -25,12 +25,7 @@ proc habsize::sizes::on_grid {value} {
 }
 
 proc habsize::sizes::read {path} {
-    if {![file readable $path]} {
-        habsize::fail "sizes file $path: not found"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [habsize::read_file $path "sizes file"]
     if {[catch {json::json2dict $text} sizes]} {
         habsize::fail "sizes file $path: not valid JSON ($sizes)"
     }

@@ -38,12 +38,7 @@ namespace eval habsize::spec {
 
 proc habsize::spec::read {path} {
     variable settings
-    if {![file readable $path]} {
-        habsize::fail "spec $path: not found"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [habsize::read_file $path spec]
 
     set interp [interp create -safe]
     try {
