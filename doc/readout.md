@@ -107,6 +107,7 @@ Every run passes the checks of `tests/startup.test`. With the shunt resistors .o
 | `bench/order.sp` | the clamp release swept over 80 ns and 40 ns before, at, and 40 ns and 100 ns after the reset end, one cycle each, zero charge | clamp_after_reset_ns, level_mv, shift_mv |
 | `bin/habsize bench loop` | Tian's probe at each channel's input, cut inside the readout's netlist (findings R1 and R2): amplify phase at four output levels and reset phase | pm_deg, ugf_mhz, ota_gain_db, ota_gain_end_db, reset_ugf_mhz |
 | `bin/habsize bench psrr` | AC from vdd to each output in the tracking phase, with the CDS transfer 2 sin(pi f dt) at 1 MHz and dt = 300 ns | db_1mhz, psr_ac_db |
+| `bin/habsize bench noise` | .noise at each output in the static phase (reset and clamp open, sample closed) from 100 Hz to 100 GHz, with the CDS weighting 4 sin^2(pi f dt) and the clamp's kT/C from the capacitance at X and the hold node (`doc/noise.md`) | out_uv, corner_khz, ota_cds_uv, clamp_uv, cx_pf, raw_uv |
 
 Every bench that uses the sequencer measures the first sample edge, so a sequencer library that failed to load stops the run instead of leaving all phases low.
 
@@ -127,7 +128,11 @@ From `signoff run signoff/readout.toml` in the `make test` run of this change (2
 | Absolute gain, mV/fC | 1.330 to 1.334 | 1.331 to 1.335 | 1.329 to 1.334 | none |
 | Supply per channel, uA | 285.0 | 282.0 | 290.2 | 400 |
 | PSRR at 1 MHz after CDS, dB | 14.2 | 14.1 | 14.0 | 40 (stretch) |
+| Output noise after CDS, out_uv, uV rms | 574.7 | 588.7 | 547.1 | 700 |
+| OTA 1/f corner, corner_khz, kHz | 595.7 | 612.1 | 577.0 | 100 (stretch) |
 | DC level mismatch, mean -/+ 3 sigma, mV | -0.12 / +0.11 | | | 5 |
+
+The two noise rows are from single runs of `bin/habsize bench noise` on 2026-12-24 (`doc/noise.md`), not from the run above; sign-off's run in the clean-clone CI of commit 94f9555 read out_uv from 547.11 to 588.71 uV and corner_khz from 577 to 612.1 kHz over the three corners.
 
 The readings after tick 28 and before tick 6 of the next cycle agree within 0.01 % of gain and 0.001 mV of level. At tt the level sits about 4 mV under vdc in both channels, from the charge of the switches on X.
 
@@ -177,4 +182,4 @@ A clamp that opens while the reset is still closed lets the reset switch's charg
 - PSRR at 1 MHz is 14 dB against the 40 dB stretch row. Before the CDS transfer the output carries 0.12 of the supply signal at 1 MHz (18.5 dB at tt).
 - The reset margin of the readout is 60.7 deg at ff_cold and 64.1 deg at ss_hot, above the 55 deg row but under the 65 deg target of the budget, and 55.7 deg in the review's probe at ff, 85 C, 1.08 V with bcs capacitors.
 - The sample switch's charge adds about +0.17 % of gain at tt, over its 0.15 % budget line; the Ch fit hides it in the held figure, and `error_tracking_pct` shows it.
-- Output noise: the noise bench comes with `habsize budget`.
+- The OTA's 1/f corner is about 600 kHz against the 100 kHz stretch row, set by the 3.04/0.5 um mirror units; `doc/noise.md` gives the budget and the levers.
