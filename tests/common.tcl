@@ -290,3 +290,12 @@ proc child_output {pipe key} {
     dict set children_done $key [list $failed [string trim $children_text($key)]]
     incr children_running -1
 }
+
+# One parameter of the readout's bench parameters (design/readout_bench.spice)
+proc bench_parameter {name} {
+    global bench_params
+    if {![regexp -line "^\\.param.*\\m$name=(\\S+)" [read_text $bench_params] -> value]} {
+        error "no $name in [file tail $bench_params]"
+    }
+    number $name $value
+}

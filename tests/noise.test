@@ -97,15 +97,6 @@ proc hands {figures} {
         [noise_hand $temp $gm1 $gm_sink $gm_mirror $pmos $nmos $pmos]
 }
 
-# One parameter of the readout's bench parameters (design/readout_bench.spice)
-proc bench_parameter {name} {
-    global bench_params
-    if {![regexp -line "^\\.param.*\\m$name=(\\S+)" [read_text $bench_params] -> value]} {
-        error "no $name in [file tail $bench_params]"
-    }
-    number $name $value
-}
-
 # Hand value of out_uv in V^2: the OTA's white input noise s (V^2/Hz)
 # through the noise gain ng up to the closed-loop bandwidth
 # gm1 / (2 pi cm ng), whose one-pole noise bandwidth is pi/2 times that, so

@@ -79,14 +79,9 @@ proc lever_miller {text} {
 # The series resistor is an ideal element for this study only, not a
 # design: it puts a pole at 50 MHz with Cc in series with Ch.
 proc lever_sample_pole {text} {
-    global bench_params pi
-    set params [read_text $bench_params]
-    foreach name {cc ch} {
-        if {![regexp "${name}_nominal=(\\S+)" $params -> value]} {
-            error "[file tail $bench_params] has no ${name}_nominal"
-        }
-        set $name [number ${name}_nominal $value]
-    }
+    global pi
+    set cc [bench_parameter cc_nominal]
+    set ch [bench_parameter ch_nominal]
     set resistance [format %.0f [expr {1 / (2 * $pi * 50e6 * $cc * $ch / ($cc + $ch))}]]
     set replacement "* ideal resistor for the noise study, not a design\n\\1 xs \\2\nRSP xs out $resistance"
     if {[regsub -line {^(XMSA x sample_on) out (vss .*)$} $text $replacement text] != 1} {
