@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 TCLSH ?= tclsh
 
-CELLS = readout_ota
+CELLS = readout_ota readout_channel readout
 SPEC = specs/readout.tcl
 SIZES = build/design/readout_ota.sizes.json
 DESIGN = $(SIZES) build/design/readout_ota.spice build/design/readout_channel.sizes.json \
@@ -20,11 +20,11 @@ BODY_BIASES = 0.3 0.6 0.9 0
 DEVICES = sg13_lv_nmos sg13_lv_pmos
 TABLES = $(DEVICES:%=build/charac/%_tt_27.csv)
 
-.PHONY: all build tables netlists gds signoff test unit clean
+.PHONY: all build tables netlists gds extracted dummy-check signoff test unit clean
 
 all: signoff
 
-build: netlists gds sequencer
+build: netlists gds sequencer extracted
 
 tables: $(TABLES)
 
@@ -45,10 +45,35 @@ $(DESIGN) &: $(SPEC) $(TABLES) bin/habsize $(wildcard lib/habsize/*.tcl) bench/l
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: $(wildcard layout/*.py) $(SIZES)
+# The channel and the readout hold the OTA, so they read its sizes too
+CHANNEL_SIZES = build/design/readout_channel.sizes.json
+CELL_SIZES_readout_ota = $(SIZES)
+CELL_SIZES_readout_channel = $(SIZES),$(CHANNEL_SIZES)
+CELL_SIZES_readout = $(SIZES),$(CHANNEL_SIZES)
+DRAW = KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r layout/readout.py -rd kit=$(KIT)
+
+build/gds/%.gds: $(wildcard layout/*.py) $(SIZES) $(CHANNEL_SIZES)
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r layout/readout.py \
-		-rd kit=$(KIT) -rd sizes=$(SIZES) -rd cell=$* -rd out=$@
+	$(DRAW) -rd sizes=$(CELL_SIZES_$*) -rd cell=$* -rd out=$@
+
+# The readout as sign-off extracts it, for our own checks on the drawn
+# netlist
+extracted: build/extracted/readout.spice
+
+build/extracted/readout.spice: build/gds/readout.gds design/readout.spice design/readout_channel.spice signoff/readout.toml
+	signoff extract signoff/readout.toml readout
+
+# Switch dummies of both channels on the extracted readout
+dummy-check: build/extracted/readout.spice
+	bin/habsize check dummies -netlist build/extracted/readout.spice -cell readout
+
+# Every cell drawn again from the sizes in build/design as they stand, for
+# a fault's copy, where file times can't be trusted
+.PHONY: redraw
+
+redraw:
+	@mkdir -p build/gds
+	$(foreach cell,$(CELLS),$(DRAW) -rd sizes=$(CELL_SIZES_$(cell)) -rd cell=$(cell) -rd out=build/gds/$(cell).gds && ) true
 
 signoff: build
 	signoff run signoff/readout.toml -v

@@ -188,7 +188,7 @@ def read_passive(path, name, entry, model, limits):
     return {"model": model, "w": width, "l": length}
 
 
-def read_sizes(path, kit, devices, passives, limits):
+def read_sizes_file(path, kit):
     try:
         with open(path) as stream:
             text = stream.read()
@@ -205,6 +205,26 @@ def read_sizes(path, kit, devices, passives, limits):
     for section in ("devices", "passives"):
         if not isinstance(sizes.get(section), dict):
             raise BadInput(f"{path}: no '{section}' object")
+    return sizes
+
+
+def read_sizes(paths, kit, devices, passives, limits):
+    """Roles from one or more sizes files (a cell and the cells it holds); a role may stand in one only."""
+    sizes = {"devices": {}, "passives": {}}
+    where = {}
+    for path in paths:
+        part = read_sizes_file(path, kit)
+        for section in ("devices", "passives"):
+            for role, entry in part[section].items():
+                if role in where:
+                    raise BadInput(f"{path}: {role} is sized in {where[role]} too")
+                where[role] = path
+                sizes[section][role] = entry
+        if "pbias_units" in part:
+            sizes["pbias_units"] = count(path, "the file", part, "pbias_units")
+            if sizes["pbias_units"] < 1:
+                raise BadInput(f"{path}: pbias_units = {sizes['pbias_units']} is below 1")
+    path = ", ".join(paths)
     read = {}
     for role, model in devices.items():
         if role not in sizes["devices"]:
@@ -214,6 +234,8 @@ def read_sizes(path, kit, devices, passives, limits):
         if name not in sizes["passives"]:
             raise BadInput(f"{path}: no passive '{name}'")
         read[name] = read_passive(path, name, sizes["passives"][name], model, limits)
+    if "pbias_units" in sizes:
+        read["pbias_units"] = sizes["pbias_units"]
     return read
 
 
@@ -689,7 +711,7 @@ class Trunks:
             high = max(span[1] for span in spans)
             trunk = canvas.box("Metal4", left, low, right, high)
             if net in ports:
-                centre = (low + high) // 2
+                centre = snap((low + high) / 2)
                 canvas.label("Metal4", net, trunk & pya.Box(left, centre - 400, right, centre + 400))
 
 
@@ -754,7 +776,7 @@ def build(script, cells, given):
     if pya.Library.library_by_name("SG13_dev") is None:
         raise BadInput(f"the kit's SG13_dev library is not loaded: set KLAYOUT_PATH=$PDK_ROOT/{KIT}/libs.tech/klayout")
     draw, devices, passives = cells[values["cell"]]
-    sizes = read_sizes(values["sizes"], values["kit"], devices, passives, kit_limits())
+    sizes = read_sizes(values["sizes"].split(","), values["kit"], devices, passives, kit_limits())
 
     layout = pya.Layout()
     layout.technology_name = "sg13g2"

@@ -43,14 +43,12 @@ NTAP_GAP = draw.RING_GAP + draw.RING_WIDTH
 PTAP_GAP = NTAP_GAP + draw.WELL_MARGIN + draw.RING_SPACE + draw.RING_WIDTH
 
 
-def draw_readout_ota(layout, sizes):
-    top = layout.create_cell("readout_ota")
-    canvas = draw.Canvas(layout, top)
-    device = {role: draw.Transistor(layout, sizes[role]) for role in OTA_DEVICES}
-    trunks = draw.Trunks(OTA_TRUNKS, OTA_QUIET, OTA_TRACKS)
-
-    def units(role, gate, drain, source=None):
-        return [draw.Slot(device[role], gate, drain, source) for _ in range(sizes[role]["units"])]
+def ota_rows(sizes, device, net, bias):
+    """The OTA's NMOS rows, the pair's two rows and its PMOS rows, with the cell's own bias when bias is set.
+    net maps the OTA's pin names to the nets of the cell that holds it."""
+    def units(role, gate, drain, source=None, count=None):
+        names = [net.get(name, name) if name else name for name in (gate, drain, source)]
+        return [draw.Slot(device[role], *names) for _ in range(count or sizes[role]["units"])]
 
     def singles(slots):
         return [[slot] for slot in slots]
@@ -60,43 +58,71 @@ def draw_readout_ota(layout, sizes):
 
     # NMOS up to the pair: bias, folding sinks, then stage 2 with the cascodes beside it
     nmos_groups = [
-        [units("bias_n", "ibias", "ibias") + units("bias_m", "ibias", "nb2")
-         + units("bias_mc", "vcn", "pbias", "nb2")
-         + units("bias_m", "ibias", "vcp") + units("bias_cn", "vcn", "vcn")],
         draw.matched_chunks(units("sink", "ibias", "f1"), units("sink", "ibias", "f2"),
                             draw.common_centroid_slots),
         [units("stage2", "v1", "out")]
         + draw.matched_chunks(units("casc_n", "vcn", "d1", "f1"), units("casc_n", "vcn", "v1", "f2"),
                               draw.common_centroid_slots),
     ]
+    if bias:
+        nmos_groups.insert(0, [units("bias_n", "ibias", "ibias") + units("bias_m", "ibias", "nb2")
+                               + units("bias_mc", "vcn", "pbias", "nb2")
+                               + units("bias_m", "ibias", "vcp") + units("bias_cn", "vcn", "vcn")])
 
     # PMOS from the pair up: mirror and its cascodes, then bias, tail and stage 2 load
+    loads = singles(units("tail", "pbias", "tail")) + singles(units("load2", "pbias", "out"))
+    if bias:
+        loads.insert(0, units("bias_p", "pbias", "pbias") + units("bias_cp", "vcp", "vcn") + units("bias_cp", "vcp", "vcp"))
     pmos_groups = [
         draw.matched_chunks(units("mirror", "d1", "m1"), units("mirror", "d1", "m2"), draw.interdigitated_slots)
         + draw.matched_chunks(units("casc_p", "vcp", "d1", "m1"), units("casc_p", "vcp", "v1", "m2"),
                               draw.interdigitated_slots),
-        [units("bias_p", "pbias", "pbias") + units("bias_cp", "vcp", "vcn") + units("bias_cp", "vcp", "vcp")]
-        + singles(units("tail", "pbias", "tail")) + singles(units("load2", "pbias", "out")),
+        loads,
     ]
-
-    # Rows and the pair's rings end level at the right; tap rails stand 300 nm out past each row end
-    nmos_rows, pmos_rows = rows(nmos_groups), rows(pmos_groups)
     upper_pair, lower_pair = pair_rows(sizes, device, units)
-    ring_width = lower_pair.width + 2 * (PAIR_MARGIN + PTAP_GAP)
-    right = max([row.width for row in nmos_rows + pmos_rows] + [ring_width - 600])
+    return rows(nmos_groups), upper_pair, lower_pair, rows(pmos_groups)
+
+
+def draw_ota_rows(canvas, trunks, nmos_rows, upper_pair, lower_pair, pmos_rows, right):
+    """NMOS rows, the pair in its rings and the PMOS rows, stacked up from 0 and ending at right."""
     extent, y = draw.tapped_rows(canvas, nmos_rows, "ptap1", 0, trunks, right)
     pair_extent, y = draw_input_pair(canvas, upper_pair, lower_pair, trunks, y, right)
     extent += pair_extent
     pmos_extent, y = draw.tapped_rows(canvas, pmos_rows, "ntap1", y, trunks, right)
-    extent += pmos_extent
+    return extent + pmos_extent, y
 
-    cap = draw.pcell(layout, "cmim", {"w": draw.um_text(sizes["cm"]["w"]), "l": draw.um_text(sizes["cm"]["l"])})
-    resistor = draw.pcell(layout, "rppd", {"w": draw.um_text(sizes["rz"]["w"]), "l": draw.um_text(sizes["rz"]["l"]), "b": 0})
+
+def rows_right(rows, lower_pair):
+    """Where every row and the pair's rings end."""
+    ring_width = lower_pair.width + 2 * (PAIR_MARGIN + PTAP_GAP)
+    return max([row.width for row in rows] + [ring_width - 600])
+
+
+def ota_devices(layout, sizes, roles):
+    return {role: draw.Transistor(layout, sizes[role]) for role in roles}
+
+
+def draw_readout_ota(layout, sizes):
+    top = layout.create_cell("readout_ota")
+    canvas = draw.Canvas(layout, top)
+    device = ota_devices(layout, sizes, OTA_DEVICES)
+    trunks = draw.Trunks(OTA_TRUNKS, OTA_QUIET, OTA_TRACKS)
+    nmos_rows, upper_pair, lower_pair, pmos_rows = ota_rows(sizes, device, {}, bias=True)
+    right = rows_right(nmos_rows + pmos_rows, lower_pair)
+    extent, y = draw_ota_rows(canvas, trunks, nmos_rows, upper_pair, lower_pair, pmos_rows, right)
+
+    cap, resistor = miller_passives(layout, sizes)
     trunks.place(extent.right + 2 * draw.TRUNK_SPACE, {"v1": resistor.bbox().width() + 2 * draw.PASSIVE_SPACE})
     trunks.route(canvas)
     draw_ota_passives(canvas, cap, resistor, trunks, y + draw.CHANNEL_MARGIN)
     trunks.draw(canvas, OTA_PORTS)
     return top
+
+
+def miller_passives(layout, sizes):
+    cap = draw.pcell(layout, "cmim", {"w": draw.um_text(sizes["cm"]["w"]), "l": draw.um_text(sizes["cm"]["l"])})
+    resistor = draw.pcell(layout, "rppd", {"w": draw.um_text(sizes["rz"]["w"]), "l": draw.um_text(sizes["rz"]["l"]), "b": 0})
+    return cap, resistor
 
 
 def pair_rows(sizes, device, units):
@@ -160,9 +186,10 @@ def draw_input_pair(canvas, upper_row, lower_row, trunks, y, right):
     return ptap_outer, next_y
 
 
-def draw_ota_passives(canvas, cap, resistor, trunks, y):
+def draw_ota_passives(canvas, cap, resistor, trunks, y, out="out"):
     """Zero resistor right of the v1 trunk, standing on the lowest v1 track; Miller capacitor above the rows.
-    The resistor's far end climbs to the capacitor on Metal1, which nothing else uses among the trunks."""
+    The resistor's far end climbs to the capacitor on Metal1, which nothing else uses among the trunks.
+    Returns the capacitor's right edge and the top of its bottom plate."""
     layout = canvas.layout
     plate = draw.layer_bbox(layout, cap, "Metal5")
     top_plate = draw.layer_bbox(layout, cap, "TopMetal1")
@@ -188,11 +215,11 @@ def draw_ota_passives(canvas, cap, resistor, trunks, y):
     cap_y = max(y, high_end.top + draw.PASSIVE_SPACE) - plate.bottom
     cap_x = resistor_left - draw.PASSIVE_SPACE - plate.right
     canvas.place(cap, pya.Trans(cap_x, cap_y))
-    out_left, out_right = trunks.places["out"]
+    out_left, out_right = trunks.places[out]
     strap_low, strap_high = cap_y + plate.bottom, cap_y + plate.bottom + 1200
     canvas.box("Metal5", cap_x + plate.right - 600, strap_low, out_right, strap_high)
     canvas.cuts("Via4", out_left + margin, strap_low + margin, out_right - margin, strap_high - margin)
-    trunks.connect("out", strap_low, strap_high)
+    trunks.connect(out, strap_low, strap_high)
 
     # Far end (mid) up to the top plate
     centre_x = high_end.center().x
@@ -205,8 +232,231 @@ def draw_ota_passives(canvas, cap, resistor, trunks, y):
         # The PCell's own top plate is under TM1.a on small capacitors, so the strap covers it whole.
         strap += top_plate.moved(cap_x, cap_y)
     canvas.box("TopMetal1", strap.left, strap.bottom, strap.right, strap.top)
+    return cap_x + plate.right, cap_y + plate.top
 
 
-CELLS = {"readout_ota": (draw_readout_ota, OTA_DEVICES, OTA_PASSIVES)}
+# Channel: the OTA on the shared bias, its capacitors, switches and phase drivers
+CHANNEL_OTA_NETS = {"inn": "in", "inp": "vref", "out": "ota", "ibias": "nbias"}
+SWITCH_DEVICES = {
+    "reset": "sg13_lv_nmos",
+    "reset_dummy": "sg13_lv_nmos",
+    "clamp": "sg13_lv_nmos",
+    "clamp_dummy": "sg13_lv_nmos",
+    "sample": "sg13_lv_nmos",
+    "inv_n": "sg13_lv_nmos",
+    "inv_p": "sg13_lv_pmos",
+}
+CHANNEL_DEVICES = {**{role: model for role, model in OTA_DEVICES.items() if not role.startswith("bias_")},
+                   **SWITCH_DEVICES}
+CHANNEL_PASSIVES = {**OTA_PASSIVES, "cf": "cap_cmim", "cc": "cap_cmim", "ch": "cap_cmim"}
+CHANNEL_PORTS = ["in", "out", "vref", "vdc", "rst", "clamp", "sample", "nbias", "pbias", "vcn", "vcp", "vdd", "vss"]
+PHASES = ["rst", "clamp", "sample"]
+CHANNEL_QUIET = OTA_QUIET + ["in", "x", "out"]
+# vdc, steady while out holds, stands between node x and the output, so that x's next swing
+# does not reach the held value.
+CHANNEL_TRUNKS = (OTA_QUIET + ["in", "vref", "m1", "m2", "tail", "ota", "x", "vdc", "out", "nbias", "vcn", "vcp", "pbias"]
+                  + [phase + "_on" for phase in PHASES] + [phase + "_b" for phase in PHASES] + PHASES + ["vss", "vdd"])
+# The virtual ground's track lies next to the row, the OTA output's beyond the phases, away from it.
+CHANNEL_TRACKS = (["v1", "vcn", "vcp", "d1", "m1", "m2", "f1", "vref", "nbias", "f2", "in"]
+                  + [name for phase in PHASES for name in (phase, phase + "_b", phase + "_on")]
+                  + ["ota", "tail", "pbias", "x", "vdc", "out", "vss", "vdd"])
+
+
+# The top plates of Cc and Ch face each other across this gap; at 1.5 um their edges
+# coupled x into the held output.
+HOLD_SPACE = 10000
+
+
+def switch_rows(sizes, device):
+    """Phase drivers in a PMOS row; their NMOS halves and the switches in an NMOS row, the
+    switches on node x at the right, nearest their trunks."""
+    def slot(role, gate, drain, source=None):
+        return draw.Slot(device[role], gate, drain, source)
+
+    drivers_p, drivers_n = [], []
+    for phase in PHASES:
+        for gate, drain in ((phase, phase + "_b"), (phase + "_b", phase + "_on")):
+            drivers_p.append(slot("inv_p", gate, drain))
+            drivers_n.append(slot("inv_n", gate, drain))
+    switches = [slot("reset", "rst_on", "ota", "in"), slot("reset_dummy", "rst_b", "in", "in"),
+                slot("clamp", "clamp_on", "vdc", "x"), slot("clamp_dummy", "clamp_b", "x", "x"),
+                slot("sample", "sample_on", "out", "x")]
+    return draw.Row(drivers_p), draw.Row(drivers_n + switches)
+
+
+def cap_cell(layout, sizes, name):
+    return draw.pcell(layout, "cmim", {"w": draw.um_text(sizes[name]["w"]), "l": draw.um_text(sizes[name]["l"])})
+
+
+def draw_cap(canvas, trunks, cap, right, y, top_net, bottom_net):
+    """A MIM capacitor with its right edge at right and its bottom plate's lower edge at y.
+    The bottom plate runs out on Metal5 along its lower edge to its trunk; the top plate on
+    TopMetal1 along its upper part to a TopVia1 over its trunk. Returns the plate's top."""
+    layout = canvas.layout
+    plate = draw.layer_bbox(layout, cap, "Metal5")
+    top_plate = draw.layer_bbox(layout, cap, "TopMetal1")
+    margin = draw.VIA_MARGIN
+    cap_x, cap_y = right - plate.right, y - plate.bottom
+    canvas.place(cap, pya.Trans(cap_x, cap_y))
+
+    # Bottom plate
+    left, trunk_right = trunks.places[bottom_net]
+    low, high = y, y + 1200
+    canvas.box("Metal5", cap_x + plate.right - 600, low, trunk_right, high)
+    canvas.cuts("Via4", left + margin, low + margin, trunk_right - margin, high - margin)
+    trunks.connect(bottom_net, low, high)
+
+    # Top plate
+    left, trunk_right = trunks.places[top_net]
+    centre_x = (left + trunk_right) // 2
+    centre_y = cap_y + top_plate.top - 1000
+    pad = pya.Box(centre_x - 500, centre_y - 500, centre_x + 500, centre_y + 500)
+    canvas.box("Metal5", pad.left, pad.bottom, pad.right, pad.top)
+    canvas.cuts("Via4", left + margin, pad.bottom + margin, trunk_right - margin, pad.top - margin)
+    canvas.box("TopVia1", centre_x - draw.TOPVIA // 2, centre_y - draw.TOPVIA // 2, centre_x + draw.TOPVIA // 2, centre_y + draw.TOPVIA // 2)
+    strap = pya.Box(cap_x + top_plate.right - 1000, centre_y - 1000, centre_x + 1000, centre_y + 1000)
+    if min(top_plate.width(), top_plate.height()) < draw.TOP_METAL_WIDTH:
+        strap += top_plate.moved(cap_x, cap_y)
+    canvas.box("TopMetal1", strap.left, strap.bottom, strap.right, strap.top)
+    trunks.connect(top_net, pad.bottom, pad.top)
+    return cap_y + plate.top
+
+
+def draw_channel(layout, sizes, name, ports):
+    """One channel in its own cell; returns the cell and its trunks."""
+    top = layout.create_cell(name)
+    canvas = draw.Canvas(layout, top)
+    device = ota_devices(layout, sizes, CHANNEL_DEVICES)
+    trunks = draw.Trunks(CHANNEL_TRUNKS, CHANNEL_QUIET, CHANNEL_TRACKS)
+    nmos_rows, upper_pair, lower_pair, pmos_rows = ota_rows(sizes, device, CHANNEL_OTA_NETS, bias=False)
+    drivers, switches = switch_rows(sizes, device)
+    right = rows_right(nmos_rows + pmos_rows + [drivers, switches], lower_pair)
+    extent, y = draw_ota_rows(canvas, trunks, nmos_rows, upper_pair, lower_pair, pmos_rows, right)
+
+    cap, resistor = miller_passives(layout, sizes)
+    trunks.place(extent.right + 2 * draw.TRUNK_SPACE, {"v1": resistor.bbox().width() + 2 * draw.PASSIVE_SPACE})
+    cap_right, y = draw_ota_passives(canvas, cap, resistor, trunks, y + draw.CHANNEL_MARGIN, out="ota")
+
+    # Cf under the switches; Cc just over them, so node x stays short, and Ch over Cc
+    y = draw_cap(canvas, trunks, cap_cell(layout, sizes, "cf"), cap_right, y + draw.PASSIVE_SPACE, "in", "ota")
+    _, y = draw.tapped_rows(canvas, [drivers], "ntap1", y + draw.PASSIVE_SPACE, trunks, right)
+    _, y = draw.tapped_rows(canvas, [switches], "ptap1", y, trunks, right)
+    y = draw_cap(canvas, trunks, cap_cell(layout, sizes, "cc"), cap_right, y + draw.PASSIVE_SPACE, "x", "ota")
+    draw_cap(canvas, trunks, cap_cell(layout, sizes, "ch"), cap_right, y + HOLD_SPACE, "out", "vss")
+
+    trunks.route(canvas)
+    trunks.draw(canvas, ports)
+    return top, trunks
+
+
+def draw_readout_channel(layout, sizes):
+    return draw_channel(layout, sizes, "readout_channel", CHANNEL_PORTS)[0]
+
+
+# Readout: two mirrored channels around the shared bias, joined by Metal5 buses below them
+BIAS_DEVICES = {role: model for role, model in OTA_DEVICES.items() if role.startswith("bias_")}
+READOUT_DEVICES = {**CHANNEL_DEVICES, **BIAS_DEVICES}
+BIAS_TRUNKS = ["ibias", "nb2", "vcn", "vcp", "pbias", "vss", "vdd"]
+CHANNEL_SHARED = {"nbias": "ibias", "vref": "vref", "vdc": "vdc", "rst": "rst", "clamp": "clamp", "sample": "sample",
+                  "pbias": "pbias", "vcn": "vcn", "vcp": "vcp", "vss": "vss", "vdd": "vdd"}
+BUSES = ["vref", "vdc", "ibias", "vcn", "vcp", "pbias", "rst", "clamp", "sample", "vss", "vdd"]
+BLOCK_SPACE = 4000
+BUS_WIDTH = 1000
+BUS_SPACE = 1000
+BUS_MARGIN = 2000
+
+
+def draw_bias(layout, sizes):
+    """The shared bias in its own cell: the reference, pbias_units copies of the pbias branch, and the cascode lines."""
+    top = layout.create_cell("readout_bias")
+    canvas = draw.Canvas(layout, top)
+    device = ota_devices(layout, sizes, BIAS_DEVICES)
+    trunks = draw.Trunks(BIAS_TRUNKS)
+    if "pbias_units" not in sizes:
+        raise draw.BadInput("no pbias_units in the sizes: the shared bias needs the channel's sizes file")
+    copies = sizes["pbias_units"]
+
+    def units(role, gate, drain, source=None, count=1):
+        return [draw.Slot(device[role], gate, drain, source) for _ in range(count)]
+
+    nmos = (units("bias_n", "ibias", "ibias") + units("bias_m", "ibias", "nb2", count=copies)
+            + units("bias_m", "ibias", "vcp") + units("bias_mc", "vcn", "pbias", "nb2", count=copies)
+            + units("bias_cn", "vcn", "vcn"))
+    pmos = units("bias_p", "pbias", "pbias", count=copies) + units("bias_cp", "vcp", "vcn") + units("bias_cp", "vcp", "vcp")
+    nmos_rows, pmos_rows = draw.split_rows([[slot] for slot in nmos]), draw.split_rows([[slot] for slot in pmos])
+    right = max(row.width for row in nmos_rows + pmos_rows)
+    extent, y = draw.tapped_rows(canvas, nmos_rows, "ptap1", 0, trunks, right)
+    pmos_extent, y = draw.tapped_rows(canvas, pmos_rows, "ntap1", y, trunks, right)
+    trunks.place((extent + pmos_extent).right + 2 * draw.TRUNK_SPACE)
+    trunks.route(canvas)
+    trunks.draw(canvas, [])
+    return top, trunks
+
+
+def trunk_span(trunks, net):
+    spans = trunks.spans[net]
+    return min(span[0] for span in spans), max(span[1] for span in spans)
+
+
+def draw_readout(layout, sizes):
+    top = layout.create_cell("readout")
+    canvas = draw.Canvas(layout, top)
+    channel, channel_trunks = draw_channel(layout, sizes, "readout_channel", [])
+    bias, bias_trunks = draw_bias(layout, sizes)
+    channel_box, bias_box = channel.bbox(), bias.bbox()
+
+    # Channel 1, the bias, then channel 2 mirrored, bottoms level
+    bias_x = channel_box.right + BLOCK_SPACE - bias_box.left
+    second_x = bias_x + bias_box.right + BLOCK_SPACE + channel_box.right
+    blocks = [
+        (channel, channel_trunks, pya.Trans(0, 0), {**CHANNEL_SHARED, "in": "in1", "out": "out1"}),
+        (bias, bias_trunks, pya.Trans(bias_x, 0), {net: net for net in BIAS_TRUNKS if net != "nb2"}),
+        (channel, channel_trunks, pya.Trans(pya.Trans.M90, second_x, 0), {**CHANNEL_SHARED, "in": "in2", "out": "out2"}),
+    ]
+    for cell, _, trans, _ in blocks:
+        canvas.place(cell, trans)
+    bottom = min(channel_box.bottom, bias_box.bottom)
+    margin = draw.VIA_MARGIN
+
+    # Each shared net's trunks run down to its bus
+    reach = {}
+    for _, trunks, trans, nets in blocks:
+        for inner, net in nets.items():
+            if net not in BUSES:
+                continue
+            left, right = trunks.places[inner]
+            low, _ = trunk_span(trunks, inner)
+            box = pya.Box(left, bottom, right, low).transformed(trans)
+            reach.setdefault(net, []).append(box)
+    y = bottom - BUS_MARGIN
+    for net in BUSES:
+        width = draw.POWER_TRUNK if net in draw.POWER else BUS_WIDTH
+        low, high = y - width, y
+        columns = reach[net]
+        for column in columns:
+            canvas.box("Metal4", column.left, low, column.right, column.top)
+            middle = (low + high) // 2
+            canvas.cuts("Via4", column.left + margin, middle - draw.VIA // 2, column.right - margin, middle + draw.VIA // 2)
+        left = min(column.left for column in columns)
+        right = max(column.right for column in columns)
+        bus = canvas.box("Metal5", left, low, right, high)
+        canvas.label("Metal5", net, pya.Box(left, low, left + 2000, high))
+        y = low - BUS_SPACE
+
+    # Each channel's own ports, labelled over its trunks
+    for _, trunks, trans, nets in (blocks[0], blocks[2]):
+        for inner in ("in", "out"):
+            left, right = trunks.places[inner]
+            low, high = trunk_span(trunks, inner)
+            centre = draw.snap((low + high) / 2)
+            box = pya.Box(left, centre - 400, right, centre + 400).transformed(trans)
+            canvas.box("Metal4", box.left, box.bottom, box.right, box.top)
+            canvas.label("Metal4", nets[inner], box)
+    return top
+
+
+CELLS = {"readout_ota": (draw_readout_ota, OTA_DEVICES, OTA_PASSIVES),
+         "readout_channel": (draw_readout_channel, CHANNEL_DEVICES, CHANNEL_PASSIVES),
+         "readout": (draw_readout, READOUT_DEVICES, CHANNEL_PASSIVES)}
 
 draw.run(SCRIPT, CELLS, globals())

@@ -137,4 +137,41 @@ test layout-design {the design's sizes give a GDS} -body {
     list $status $message $written
 } -result {0 {} 1}
 
+# The channel and the readout read the OTA's sizes and the channel's
+proc draw_cell {cell sizes out} {
+    global root work pdk_root
+    set errors [file join $work stderr.txt]
+    set status 0
+    if {[catch {exec env KLAYOUT_PATH=[file join $pdk_root ihp-sg13g2 libs.tech klayout] \
+            klayout -zz -r [file join $root layout readout.py] \
+            -rd sizes=$sizes -rd kit=ihp-sg13g2 -rd cell=$cell -rd out=$out 2> $errors} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status [string trim [read_text $errors]] [file exists $out]
+}
+
+set channel_sizes [file join $root design readout_channel.sizes.json]
+
+test layout-cells {the design's sizes draw the channel and the readout} -body {
+    lmap cell {readout_channel readout} {
+        draw_cell $cell $design_sizes,$channel_sizes [file join $work $cell.gds]
+    }
+} -result {{0 {} 1} {0 {} 1}}
+
+test layout-readout-one-file {the readout from the OTA's sizes alone fails, naming a channel role} -body {
+    draw_cell readout $design_sizes [file join $work one_file.gds]
+} -match glob -result {1 {readout.py: *readout_ota.sizes.json: no device role 'reset'} 0}
+
+test layout-sized-twice {a role in two sizes files fails} -body {
+    draw_cell readout_channel $design_sizes,$design_sizes,$channel_sizes [file join $work twice.gds]
+} -match glob -result {1 {readout.py: *readout_ota.sizes.json: pair is sized in *readout_ota.sizes.json too} 0}
+
+test layout-no-pbias-units {the readout without pbias_units fails} -body {
+    set sizes [json::json2dict [read_text $channel_sizes]]
+    dict unset sizes pbias_units
+    set path [file join $work no_pbias_units.json]
+    write_text $path [sizes_json $sizes]
+    draw_cell readout $design_sizes,$path [file join $work no_pbias_units.gds]
+} -result {1 {readout.py: no pbias_units in the sizes: the shared bias needs the channel's sizes file} 0}
+
 cleanupTests
