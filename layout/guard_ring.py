@@ -1,4 +1,5 @@
-# Guard-ring check: the input pair inside a closed, contacted N-well tie ring and substrate tie ring
+# Guard-ring check: each input pair inside a closed, contacted N-well tie ring and substrate tie ring
+import itertools
 import json
 import os
 import sys
@@ -8,7 +9,14 @@ import pya
 
 SCRIPT = "guard_ring"
 KIT = "ihp-sg13g2"
-PAIR_NETS = ("inn", "inp")
+
+# Input pairs of each cell, by the labels on their gate nets. The readout's
+# channels share vref, and its gates are split between the two pairs by position.
+PAIRS = {
+    "readout_ota": [("inn", "inp")],
+    "readout_channel": [("in", "vref")],
+    "readout": [("in1", "vref"), ("in2", "vref")],
+}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
@@ -75,7 +83,6 @@ def read_cell(path, name):
         raise Fail(f"{path}: no cell '{name}'")
     if cell.bbox().empty():
         raise Fail(f"{path}: cell '{name}' is empty")
-    cell.flatten(True)
     return layout, cell
 
 
@@ -101,10 +108,52 @@ class Shapes:
         return found
 
 
-# Pair
+# Pairs
 
-def find_pair(shapes):
-    """PMOS gates whose poly is wired to the inn or inp label, by the kit's LVS connectivity."""
+class Pair:
+    def __init__(self, nets, named):
+        self.nets = nets
+        self.name = "/".join(nets)
+        # Titles carry the pair's name only where the cell has several pairs.
+        self.prefix = f"{self.name} " if named else ""
+        self.sides = {}
+
+    def gates(self):
+        region = pya.Region()
+        for side in self.sides.values():
+            region += side
+        return region
+
+    def own(self, shared):
+        region = pya.Region()
+        for net, side in self.sides.items():
+            if net not in shared:
+                region += side
+        return region
+
+
+def centres(region):
+    return [polygon.bbox().center() for polygon in region.each()]
+
+
+def nearest(point, points):
+    """Squared distance from point to the nearest of points, infinite if there are none."""
+    return min(((other.x - point.x) ** 2 + (other.y - point.y) ** 2 for other in points), default=float("inf"))
+
+
+def split(gates, net, pairs, shared):
+    """Each gate on a shared net goes to the pair whose own gates lie nearest, the first listed on a tie."""
+    owners = [(pair, centres(pair.own(shared))) for pair in pairs]
+    for pair in pairs:
+        pair.sides[net] = pya.Region()
+    for polygon in gates.each():
+        centre = polygon.bbox().center()
+        owner = min(owners, key=lambda owner: nearest(centre, owner[1]))[0]
+        owner.sides[net].insert(polygon)
+
+
+def find_pairs(shapes, table):
+    """PMOS gates whose poly is wired to each pair's labels, by the kit's LVS connectivity."""
     active = shapes.region("Activ.drawing")
     poly = shapes.region("GatPoly.drawing")
     well = shapes.region("NWell.drawing")
@@ -124,8 +173,10 @@ def find_pair(shapes):
         netlist.connect(conductors[lower], conductors[upper])
     netlist.extract_netlist()
 
+    # Nets of every label
+    names = list(dict.fromkeys(net for nets in table for net in nets))
     nets = {}
-    for name in PAIR_NETS:
+    for name in names:
         for metal in METALS:
             for text, position in shapes.texts(f"{metal}.text"):
                 if text != name:
@@ -138,24 +189,36 @@ def find_pair(shapes):
             raise Fail(f"no label {name}")
 
     clusters = {name: {net.cluster_id for net in found} for name, found in nets.items()}
-    if clusters["inn"] & clusters["inp"]:
-        raise Fail("inn and inp are one net")
+    for first, second in itertools.combinations(names, 2):
+        if clusters[first] & clusters[second]:
+            raise Fail(f"{first} and {second} are one net")
 
-    pair = pya.Region()
-    counts = {}
-    for name, found in nets.items():
+    wired_gates = {}
+    for name in names:
         wired = pya.Region()
-        for net in found:
+        for net in nets[name]:
             wired += netlist.shapes_of_net(net, conductors["GatPoly"], True)
-        side = gates.inside(wired.merged())
-        counts[name] = side.count()
-        pair += side
-    if not pair.count():
-        raise Fail(f"no input pair: no PMOS gate in an N-well on {' or '.join(PAIR_NETS)}")
-    for name, number in counts.items():
-        if not number:
-            raise Fail(f"no input pair: no PMOS gate in an N-well on {name}")
-    return pair, counts
+        wired_gates[name] = gates.inside(wired.merged())
+
+    # Own sides first, then the shared nets split between their pairs
+    pairs = [Pair(nets, len(table) > 1) for nets in table]
+    users = {name: [pair for pair in pairs if name in pair.nets] for name in names}
+    shared = {name for name in names if len(users[name]) > 1}
+    for pair in pairs:
+        for name in pair.nets:
+            if name not in shared:
+                pair.sides[name] = wired_gates[name]
+    for name in sorted(shared):
+        split(wired_gates[name], name, users[name], shared)
+
+    for pair in pairs:
+        title = f"no input pair {pair.name}" if len(pairs) > 1 else "no input pair"
+        if not pair.gates().count():
+            raise Fail(f"{title}: no PMOS gate in an N-well on {' or '.join(pair.nets)}")
+        for name in pair.nets:
+            if not pair.sides[name].count():
+                raise Fail(f"{title}: no PMOS gate in an N-well on {name}")
+    return pairs
 
 
 # Loops
@@ -210,7 +273,7 @@ class Ring:
         self.loop = None
 
 
-def check_ring(ring, gates, contacts, metal, pitch, dbu):
+def check_ring(ring, gates, others, contacts, metal, pitch, dbu):
     scale = pya.ICplxTrans(float(SCALE))
     total = gates.count()
     loop, held = holding(ring.tie, gates)
@@ -233,6 +296,10 @@ def check_ring(ring, gates, contacts, metal, pitch, dbu):
     ring.facts.append(f"tie Activ loop {um(box.width(), dbu)} x {um(box.height(), dbu)} um around {held} of {total} pair gates")
     if held < total:
         ring.problems.append(f"{ring.title} holds {held} of {total} pair gates")
+    for other in others:
+        stray = other.gates().inside(holes_of(loop)).count()
+        if stray:
+            ring.problems.append(f"{ring.title} also holds {stray} gates of {other.name}")
 
     # Metal1 loop over the tie Activ
     body = pya.Region(loop)
@@ -297,9 +364,11 @@ def check(path, name):
     layers = kit_layers()
     pitch = contact_pitch()
     layout, cell = read_cell(path, name)
+    if name not in PAIRS:
+        raise Fail(f"no input pairs known for cell '{name}', only for {', '.join(PAIRS)}")
+    cell.flatten(True)
     shapes = Shapes(layout, cell, layers)
-    gates, counts = find_pair(shapes)
-    print(f"pair: {counts['inn']} PMOS gates on inn, {counts['inp']} on inp")
+    pairs = find_pairs(shapes, PAIRS[name])
 
     # Tie Activ as the kit's LVS derives ntap and ptap
     active = shapes.region("Activ.drawing") - shapes.region("GatPoly.drawing")
@@ -307,18 +376,26 @@ def check(path, name):
     implant = shapes.region("pSD.drawing")
     contacts = pya.Region(cell.begin_shapes_rec(shapes.index("Cont.drawing")))
     metal = shapes.region("Metal1.drawing")
-    rings = [Ring("N-well ring", (active & well) - implant),
-             Ring("substrate ring", (active & implant) - well)]
-    for ring in rings:
-        check_ring(ring, gates, contacts, metal, pitch, layout.dbu)
+    ntap = (active & well) - implant
+    ptap = (active & implant) - well
 
-    inner, outer = rings
-    if inner.loop is not None and outer.loop is not None:
-        if pya.Region(inner.loop).inside(holes_of(outer.loop)).is_empty():
-            outer.problems.append("the N-well ring is not inside the substrate ring")
-    for ring in rings:
-        print(f"{ring.title}: {', '.join(ring.facts)}")
-    problems = [problem for ring in rings for problem in ring.problems]
+    problems = []
+    for pair in pairs:
+        first, second = pair.nets
+        print(f"pair: {pair.sides[first].count()} PMOS gates on {first}, {pair.sides[second].count()} on {second}")
+
+        others = [other for other in pairs if other is not pair]
+        rings = [Ring(f"{pair.prefix}N-well ring", ntap), Ring(f"{pair.prefix}substrate ring", ptap)]
+        for ring in rings:
+            check_ring(ring, pair.gates(), others, contacts, metal, pitch, layout.dbu)
+
+        inner, outer = rings
+        if inner.loop is not None and outer.loop is not None:
+            if pya.Region(inner.loop).inside(holes_of(outer.loop)).is_empty():
+                outer.problems.append(f"the {inner.title} is not inside the {outer.title}")
+        for ring in rings:
+            print(f"{ring.title}: {', '.join(ring.facts)}")
+        problems += [problem for ring in rings for problem in ring.problems]
     if problems:
         raise Fail("; ".join(problems))
 

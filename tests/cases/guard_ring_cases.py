@@ -90,10 +90,13 @@ class Ring:
 
 
 class Canvas:
-    def __init__(self, name):
+    """A layout written to name.gds, its one cell named cell (name if not given)."""
+
+    def __init__(self, name, cell=None):
+        self.name = name
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
+        self.cell = self.layout.create_cell(cell or name)
         self.layers = guard_ring.kit_layers()
 
     def layer(self, name, purpose="drawing"):
@@ -103,7 +106,7 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(box)
 
     def write(self, folder):
-        self.layout.write(os.path.join(folder, f"{self.cell.name}.gds"))
+        self.layout.write(os.path.join(folder, f"{self.name}.gds"))
 
 
 def device(canvas, x, net, active=True, label=True):
@@ -123,28 +126,17 @@ def device(canvas, x, net, active=True, label=True):
     return implant
 
 
-def draw(name, spread_pair=False, active=True, label=True, shorted=False, nwell_cut=0, substrate_cut=0,
-         metal_cut=0, bare_right=False, gaps=None):
-    """Two PMOS gates (inn left, inp right) in an N-well ring inside a substrate ring. With
-    spread_pair the inp device stands in its own N-well outside the N-well ring; cuts are
-    widths in nm across the right side of a ring."""
-    canvas = Canvas(name)
-    left = device(canvas, 0, "inn", active, label)
-    right = device(canvas, 7000 if spread_pair else 3000, "inp", active, label)
-    if shorted:
-        canvas.box("Metal1", pya.Box(left.center().x - 150, 1650, right.center().x + 150, 1950))
-    wells = []
-
-    content = left if spread_pair else left + right
+def enclose(canvas, content, extra_wells=(), nwell_cut=0, substrate_cut=0, metal_cut=0, bare_right=False,
+            gaps=None):
+    """An N-well ring around the box content, inside a substrate ring that also takes in extra_wells;
+    cuts are widths in nm across the right side of a ring."""
     nwell_ring = Ring(content.enlarged(RING_WIDTH, RING_WIDTH))
     for side, gap in (gaps or {}).items():
         nwell_ring.open_gap(side, gap)
     if bare_right:
         nwell_ring.rows["right"] = []
     nwell_ring.draw(canvas, "Activ", nwell_cut, metal_cut)
-    wells.append(nwell_ring.outer.enlarged(WELL_MARGIN, WELL_MARGIN))
-    if spread_pair:
-        wells.append(right.enlarged(WELL_MARGIN, WELL_MARGIN))
+    wells = [nwell_ring.outer.enlarged(WELL_MARGIN, WELL_MARGIN)] + list(extra_wells)
     for well in wells:
         canvas.box("NWell", well)
 
@@ -154,12 +146,82 @@ def draw(name, spread_pair=False, active=True, label=True, shorted=False, nwell_
     substrate_ring = Ring(extent.enlarged(RING_SPACE, RING_SPACE))
     substrate_ring.draw(canvas, "Activ", substrate_cut)
     substrate_ring.implant(canvas, "pSD", 100)
+
+
+def draw(name, spread_pair=False, active=True, label=True, shorted=False, **rings):
+    """Two PMOS gates (inn left, inp right) in an N-well ring inside a substrate ring. With
+    spread_pair the inp device stands in its own N-well outside the N-well ring."""
+    canvas = Canvas(name, "readout_ota")
+    left = device(canvas, 0, "inn", active, label)
+    right = device(canvas, 7000 if spread_pair else 3000, "inp", active, label)
+    if shorted:
+        canvas.box("Metal1", pya.Box(left.center().x - 150, 1650, right.center().x + 150, 1950))
+    if spread_pair:
+        enclose(canvas, left, [right.enlarged(WELL_MARGIN, WELL_MARGIN)], **rings)
+    else:
+        enclose(canvas, left + right, **rings)
+    return canvas
+
+
+# The readout form: two channels side by side, each pair between its own input
+# and vref. Channel 1 has one gate a side, channel 2 two, so that a wrong split
+# of the vref gates shows in the counts.
+CHANNEL_2 = 20000
+BUS = 7000
+
+
+def stack_up(canvas, x, top, levels):
+    """A Metal1 pad at x carried up through levels (2 for Metal2, 3 for Metal3) as a wire to top."""
+    for level in range(2, levels + 1):
+        via = "Via1" if level == 2 else "Via2"
+        canvas.box(via, pya.Box(x - 95, 1705, x + 95, 1895))
+        canvas.box(f"Metal{level}", pya.Box(x - 150, 1650, x + 150, 1950))
+    canvas.box(f"Metal{levels}", pya.Box(x - 150, 1650, x + 150, top + 400))
+
+
+def draw_readout(name, one_ring=False, stray=False, shorted=False, **rings):
+    """Both channels' vref gates joined by a Metal2 bus above the rings, labelled once. With
+    one_ring both pairs share one pair of rings; stray adds a gate on vref in its own N-well
+    right of channel 2; shorted joins in1 and in2 on Metal3."""
+    canvas = Canvas(name, "readout")
+    channels = [[(0, "in1"), (3000, "vref")],
+                [(CHANNEL_2, "in2"), (CHANNEL_2 + 3000, "vref"), (CHANNEL_2 + 6000, "vref"),
+                 (CHANNEL_2 + 9000, "in2")]]
+    contents = []
+    vref = []
+    inputs = []
+    for devices in channels:
+        content = pya.Box()
+        for x, net in devices:
+            content += device(canvas, x, net, label=net != "vref")
+            (vref if net == "vref" else inputs).append(x + DEVICE_WIDTH // 2)
+        contents.append(content)
+
+    if one_ring:
+        enclose(canvas, contents[0] + contents[1])
+    else:
+        enclose(canvas, contents[0], **rings)
+        enclose(canvas, contents[1])
+
+    if stray:
+        implant = device(canvas, CHANNEL_2 + 17000, "vref", label=False)
+        canvas.box("NWell", implant.enlarged(WELL_MARGIN, WELL_MARGIN))
+        vref.append(CHANNEL_2 + 17000 + DEVICE_WIDTH // 2)
+    for x in vref:
+        stack_up(canvas, x, BUS, 2)
+    canvas.box("Metal2", pya.Box(min(vref) - 150, BUS, max(vref) + 150, BUS + 400))
+    canvas.cell.shapes(canvas.layer("Metal2", "text")).insert(pya.Text("vref", min(vref), BUS + 200))
+
+    if shorted:
+        for x in inputs:
+            stack_up(canvas, x, BUS + 1000, 3)
+        canvas.box("Metal3", pya.Box(min(inputs) - 150, BUS + 1000, max(inputs) + 150, BUS + 1400))
     return canvas
 
 
 def draw_swapped(name):
     """The pair's N-well island inside the substrate ring, the N-well ring outside it in an N-well annulus."""
-    canvas = Canvas(name)
+    canvas = Canvas(name, "readout_ota")
     content = device(canvas, 0, "inn") + device(canvas, 3000, "inp")
     island = content.enlarged(WELL_MARGIN, WELL_MARGIN)
     canvas.box("NWell", island)
@@ -195,17 +257,27 @@ def cases():
     yield draw_swapped("ring_swapped")
     yield Canvas("ring_empty")
 
+    yield draw_readout("two_pass")
+    yield draw_readout("two_open", nwell_cut=CUT)
+    yield draw_readout("two_one_ring", one_ring=True)
+    yield draw_readout("two_stray", stray=True)
+    yield draw_readout("two_shorted", shorted=True)
+
 
 def main(folder):
     if not folder:
         sys.stderr.write("guard_ring_cases.py: no out: run with -rd out=...\n")
         sys.exit(1)
     os.makedirs(folder, exist_ok=True)
-    written = 0
+
+    # cells.txt names each layout's cell, for the test to run the check on
+    lines = []
     for canvas in cases():
         canvas.write(folder)
-        written += 1
-    print(f"guard_ring_cases.py: {written} layouts in {folder}")
+        lines.append(f"{canvas.name} {canvas.cell.name}\n")
+    with open(os.path.join(folder, "cells.txt"), "w") as stream:
+        stream.writelines(lines)
+    print(f"guard_ring_cases.py: {len(lines)} layouts in {folder}")
 
 
 main(globals().get("out"))
