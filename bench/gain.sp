@@ -53,7 +53,7 @@ set error_values = ( )
 set slope_values = ( )
 foreach vdc 0.05 0.15
   alter vvdc dc = $vdc
-  tran 0.5n 3.2u 0 0.5n
+  tran 0.5n 3.2u 0 2n
 
   * bias lines where the transient starts, against their diode copies
   foreach line pbias vcp vcn

@@ -19,9 +19,11 @@ cload2 out2 0 {load}
 .control
 set noaskquit
 
-* readings 40 ns after the sample release of the second cycle, and 10 ns
-* before tick 6 of the third
-let cycle_start = 20e-9 + 50 * 20e-9
+* readings 40 ns after the sample release of the first cycle, and 10 ns
+* before tick 6 of the second. The second cycle read the same to 0.01 uV
+* on the extracted readout, so the mismatch run's 30 samples simulate one
+* cycle (doc/extraction.md).
+let cycle_start = 20e-9
 let cycle_end = cycle_start + 1e-6
 let early = cycle_start + 30 * 20e-9
 let late = cycle_start + 55.5 * 20e-9
@@ -40,7 +42,7 @@ set offset_values = ( )
 set mismatch_values = ( )
 foreach vdc 0.05 0.15
   alter vvdc dc = $vdc
-  tran 0.5n 2.14u 0 0.5n
+  tran 0.5n 1.16u 0 2n
 
   * bias lines where the transient starts, against their diode copies
   foreach line pbias vcp vcn

@@ -50,7 +50,7 @@ set t_values = ( )
 
 foreach vdc 0.05 0.15
   alter vvdc dc = $vdc
-  tran 0.5n 2.64u 0 0.5n
+  tran 0.5n 2.64u 0 2n
 
   * bias lines where the transient starts, against their diode copies
   foreach line pbias vcp vcn

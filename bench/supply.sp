@@ -24,7 +24,7 @@ let start = 20e-9 + 50 * 20e-9
 let stop = start + 1e-6
 set start = $&start
 set stop = $&stop
-tran 0.5n 2.04u 0 0.5n
+tran 0.5n 2.04u 0 2n
 
 * bias lines where the transient starts, against their diode copies
 foreach line pbias vcp vcn

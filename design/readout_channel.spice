@@ -88,7 +88,7 @@ XCM mid out cap_cmim w=23.47u l=23.47u
 Xota in vref ota nbias pbias vcn vcp vdd vss readout_ota_core
 XCF in ota cap_cmim w=18.2u l=18.2u
 XCC x ota cap_cmim w=25.77u l=25.77u
-XCH out vss cap_cmim w=18.03u l=18.03u
+XCH out vss cap_cmim w=17.1u l=17.1u
 XMNRST1 rst_b rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMPRST1 rst_b rst vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMNRST2 rst_on rst_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1

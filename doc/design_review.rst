@@ -248,3 +248,73 @@ Found while repairing the bias
 - Every bench now checks the operating point before it prints a figure: pbias, vcp and vcn within 80 mV of copies of their diodes at the branch current, and the OTA outputs within 80 mV of vref while the reset is closed (``doc/readout.md``, Benches). In the loop benches the 10 Mohm DC path that sets the amplify phase's output level also held the output at vref in the reset phase, so a reset that never closed measured the amplify loop and passed the check. The reset phase now opens that path.
 - A random fault draw of the review moved the sample release to tick 24. The settle bench took its final value at the fixed tick 28 and read 180.1 ns at every corner, the release instant. It now finds the sample's falling edge in the simulation and refuses to print t_ns unless the output has stayed in the band for 60 ns before the release; the planted change is refused on the schematic (``tests/benches.test``).
 - ngspice runs its device models on two threads unless ``num_threads`` is set, whatever ``OMP_NUM_THREADS`` says. ``habsize::spice::run`` and sign-off's ``[spice]`` settings now set it to one.
+
+Review of the extracted sign-off
+--------------------------------
+
+Before the readout's rows moved onto its extraction, the changed plan went through one more review, given only the requirements and the plan: the readout judged on its extraction with capacitance only, a 2 ns maximum step in the transient benches, the level bench on the first sequencer cycle, and Ch trimmed by a 56 fF ``shunt``. The review ran no simulations. The runs named below were made afterwards on the layout as drawn (``doc/extraction.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - X1
+     - With capacitance only, no row sees wiring resistance; the case for leaving R out was made before the step and the level bench were shortened.
+     - serious
+     - Timed again at the 2 ns step: R and C still took 3.6 times as long (173 s against 48 s for the supply bench), and matrix factoring took as long as the models. The 30 level samples alone would take about 100 core-minutes. The readout stays on capacitance only; the figures of both netlists stand side by side.
+     - ``doc/extraction.md`` (Benches on the extraction)
+   * - X2
+     - The two netlists' figures were first compared at different steps and Ch sizes.
+     - minor
+     - Loop and noise were run again on the R and C extraction of the trimmed layout at every corner; the C-only noise at tt was run again on it (574.3 uV).
+     - ``doc/extraction.md``
+   * - X3
+     - The drop on vdd and vss between the bias block and the channels moves the mirrors (4.9 uA a channel less supply current with R), and the NMOS cascodes have almost no headroom left at ff, 85 C.
+     - moderate
+     - Not run. The per-device operating points with R at each corner remain to be compared with C only.
+     - not yet covered
+   * - X4
+     - The reset margin with R may be lower than with C only.
+     - serious
+     - Run with R and C at every corner: 59.57, 60.52 and 56.89 degrees against 61.01, 61.80 and 58.19 with C only, so R takes 1.3 to 1.4 degrees and ff_cold keeps 1.9 degrees to the row.
+     - ``signoff sim`` on the R and C configuration, outside CI (``doc/extraction.md``)
+   * - X5
+     - The output noise reads 645 uV with R and C against 574 uV with C only.
+     - serious
+     - Traced with the per-element .noise summary at tt: 22 ohm of wiring in series with Ch (the lead from the out pin and Ch's return to the vss pin) gives 291 uV, 98 % of it above 1 GHz, where Ch no longer filters and the bench's ideal pin integrates to 100 GHz. Stopped at 1 GHz both netlists read 567.1 and 565.4 uV. The wiring in the OTA's loop and bias adds 1.7 uV below 1 GHz. The row stays on C only; the bench's stop frequency on an R netlist is an open point of ``doc/noise.md``.
+     - per-element noise study of 2026-12-24 (``doc/extraction.md``); not a test
+   * - X6
+     - A 2 ns step might move the settling and the gain near their bands.
+     - moderate
+     - The gain at ff_cold moved by at most 0.0013 % against 0.5 ns, and the supply current not at all. Settling at 0.5 ns was not run again.
+     - ``doc/extraction.md``; settling not yet covered
+   * - X7
+     - The first cycle starts from an operating point with in, x and out floating; one sample at tt was compared.
+     - minor
+     - Only mismatch sample 1 at tt was compared (first and second cycle equal to 0.01 uV). The other samples and corners were not.
+     - ``doc/extraction.md``; not yet covered beyond one sample
+   * - X8
+     - The 1.14 fF left from X to the output puts 0.28 % to 0.34 % between the early and the late gain reading.
+     - moderate
+     - Not fixed; the trim centres the spread. Spacing or a shield between X and the output would win back about 0.3 %.
+     - gain bench in ``signoff run``
+   * - X9
+     - The wiring capacitance stays typical while the MIM capacitors follow the corners, and the MIM mismatch (about 0.18 % of gain at 3 sigma) is not in the gain row, which runs without mismatch.
+     - moderate
+     - Not run. The worst reading, -0.80 % at ff_cold, leaves 0.2 %.
+     - not yet covered
+   * - X10
+     - Magic's plate-edge fringe (1.2 fF across Cf) may count again what the MIM model's perimeter term already holds, so the trim would correct a capacitance that silicon lacks.
+     - minor
+     - Not resolved; ``doc/extraction.md`` states the possible double count.
+     - ``doc/extraction.md``
+   * - X11
+     - The CI time must hold for every check at once, not one bench.
+     - serious
+     - Measured on a clean clone (closing note of this change).
+     - ``.ci/run``

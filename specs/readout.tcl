@@ -13,10 +13,12 @@ set ch 0.5e-12
 set load 2.5e-15
 set load_max 5e-15
 
-# also taken off Ch: a fit to the gain bench on the schematic for the
-# switches on X and the output, their capacitance less the sample switch's
-# charge; refit after extraction
-set shunt 7e-15
+# also taken off Ch: a fit to the gain bench on the extracted readout
+# (doc/extraction.md) for what the schematic lacks, the wiring and plate
+# edges on X, the output and across Cf, and for the switches on X and the
+# output, their capacitance less the sample switch's charge. 7 fF fitted
+# the schematic alone.
+set shunt 56e-15
 
 # supplies, references, bias
 set vdd 1.2

@@ -111,7 +111,9 @@ test channel-hold-side {Ch is sized for 500 fF less the nominal load and the swi
     set area [dict get $values cmim_area]
     set edge [dict get $values cmim_edge]
     set value [expr {$area * $side * $side + 4 * $edge * $side}]
-    expr {abs($value - (500e-15 - 2.5e-15 - 7e-15)) < 0.1e-15}
+    # within what half a step of the 10 nm grid moves it
+    set step [expr {(2 * $area * $side + 4 * $edge) * 0.005}]
+    expr {abs($value - (500e-15 - 2.5e-15 - 56e-15)) <= $step}
 } -result 1
 
 # Spec settings of the channel
@@ -124,7 +126,7 @@ test spec-load-at {a nominal load equal to load_max reads} -body {
 } -result 5e-15
 
 test spec-hold-gone {a load and switch capacitance that leave no hold capacitor are an error} -body {
-    habsize::spec::read [spec_variant shunt_all {^set shunt 7e-15$} "set shunt 497.5e-15"]
+    habsize::spec::read [spec_variant shunt_all {^set shunt 56e-15$} "set shunt 497.5e-15"]
 } -returnCodes error -match glob -result {spec *shunt_all.tcl: load 2.5e-15 leaves no hold capacitor}
 
 test spec-pbias-units {pbias_units must be a whole number of at least 1} -body {
