@@ -16,7 +16,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
      - The Miller capacitor cut to a quarter keeps 68 to 77 degrees in the amplify phase, so a bench that looks only at that phase passes it. The reset phase (beta near 1 through the reset switch, Cc on the output) is the tight loop.
      - serious
      - ``bench/loop.sp`` measures both phases and prints each margin as ``pm_deg``. ``habsize size`` compensates the OTA for the reset phase: 66.7, 67.3 and 64.3 degrees at tt, ss_hot and ff_cold on the extracted layout (``doc/sizing.md``). With the Miller capacitor cut to a quarter the reset margin falls to 3.5 degrees at ff_cold while the amplify phase keeps up to 70.5 degrees, so the reset phase carries the catch, as the plan expected.
-     - loop bench in ``signoff run`` at tt, ss_hot and ff_cold; fault miller_quarter (``tests/faults/miller_quarter.patch``), caught by spec:phase_margin; on the readout's schematic ``bin/habsize bench loop`` reads 63.4, 64.1 and 60.7 degrees of reset margin (``doc/readout.md``)
+     - ``bin/habsize bench loop`` on the extracted readout in ``signoff run`` at tt, ss_hot and ff_cold (61.01, 61.80 and 58.19 degrees of reset margin, ``doc/extraction.md``); fault miller_quarter (``tests/faults/miller_quarter.patch``, now in the readout's channels too), caught by spec:phase_margin
    * - R2
      - The loop runs through Cf inside the extracted readout, so a plain deck cannot cut it for Tian's probe.
      - serious
@@ -46,7 +46,7 @@ The findings R1 to R13 come from the review of the plan that was made before any
      - A removed clamp dummy (about 0.5 mV) and an early clamp (common to both channels) cannot reach the 5 mV mismatch row.
      - serious
      - Our own switch-dummy check and the sequencer's phase-order test catch them; the shifts are measured and written here. A clamp released 40 ns before the reset ends (tick 6, as the fault does) shifts the held level of both channels by 2.17 mV at tt, 1.50 mV at ss_hot and 3.07 mV at ff_cold (``bench/order.sp`` on the schematic, ``doc/readout.md``).
-     - fault clamp_early (``tests/faults/clamp_early.patch``), caught by ``make sequencer-test`` with 'phase order:'; fault dummy_removed not yet covered (layout issue)
+     - fault clamp_early (``tests/faults/clamp_early.patch``), caught by ``make sequencer-test`` with 'phase order:'; fault dummy_removed (``tests/faults/dummy_removed.patch``), caught by ``bin/habsize check dummies`` on the extracted readout with 'dummy check: xch2 clamp: no dummy'. Without channel 2's clamp dummy, out1 - out2 reads +1.41 mV at vdc 0.05 V and +1.50 mV at 0.15 V (level bench at tt without mismatch on the capacitance-only extraction, 2026-12-24), three times the plan's 0.5 mV and still under the 5 mV row
    * - R8
      - Adding the sample switch's kT/C to a .noise result that already holds it counts it twice.
      - minor
@@ -184,8 +184,8 @@ The six-unit pbias branch, the output load range, the trimmed Ch, the channel's 
    * - P1
      - The phase-margin row is judged on ``readout_ota``, but the readout's reset margin is about 5 degrees lower at every corner (63.5, 64.1 and 60.8 degrees at tt, ss_hot and ff_cold on the schematic). At ff, 85 C, 1.08 V the review's probe read 55.7 degrees with the capacitors at bcs; ``bin/habsize bench loop`` reads 60.5 degrees there with typical capacitors. The loss comes from the stiffer pbias (one channel on the six-unit bias reads 63.8 degrees at tt).
      - serious
-     - Not fixed in this issue. The row moves to the readout's loop bench when the readout is drawn, because a row on a cell without layout can't pass and no pending row may be added for it; until then the readout's margins are printed by ``signoff sim ... loop_readout`` and written in ``doc/readout.md``. The compensation has to win back margin at ff_cold and at the passives crossing, which ``habsize size`` does not model yet (it sizes the OTA with its own one-unit bias).
-     - ``tests/cut.test`` (bench-loop-reset, a listed miss; bench-loop-cut); the passives crossing is not run yet
+     - The row now judges the readout's own loop on its extraction (bench ``loop``, ``bin/habsize bench loop -cell readout``); readout_ota keeps its deck as the cell figure ``loop_ota``, which no row judges. The extracted readout reads 61.01, 61.80 and 58.19 degrees with C only and 59.57, 60.52 and 56.89 degrees with R and C (``doc/extraction.md``). The compensation still has to win back margin at ff_cold and at the passives crossing, which ``habsize size`` does not model yet. The review's random draw, MNB3's gate moved from ibias to vdd, is the fault mnb3_vdd: on the drawn readout vcp falls to 9 mV against its diode copy at 0.45 V, so the loop bench's bias check refuses to measure and the row has no figure at any corner.
+     - spec:phase_margin in ``signoff run``; faults miller_quarter and mnb3_vdd; ``tests/cut.test`` (bench-loop-reset, a listed miss that now records the gap between the cell and the readout); the passives crossing is not run yet
    * - P2
      - At ss, -40 C, 1.08 V the bias starts only as leakage charges vcn: the pbias branch's cascode MNB2C takes its gate from vcn, and vcn is fed from a copy of pbias. The review's probe took 16.8 us to full supply current after a 1 us ramp and 32.9 us after a 20 us ramp; with the one-unit branch of the OTA cell the bias had not started after 60 us. No bench sees it, because each starts from a DC operating point; at ss, -40 C the readout's operating point itself lands with pbias and vcp near 0 V.
      - serious

@@ -433,7 +433,7 @@ test benches-settle-early-schematic {the sample released at tick 24 is refused o
 test benches-settle-release-missing {a run that ends before the sample opens is refused} -body {
     sequencer_library
     set folder [file join $work settle_release_missing]
-    set deck [bench_deck settle $folder $root {{tran 0.5n 2.64u 0 0.5n} {tran 0.5n 1.5u 0 0.5n}}]
+    set deck [bench_deck settle $folder $root {{tran 0.5n 2.64u 0 2n} {tran 0.5n 1.5u 0 2n}}]
     refusal $deck $folder
 } -result {release check: no charge and sample release in that order in cycle 1}
 
@@ -603,10 +603,11 @@ foreach {case channel shift} {inside_above xch1 0.07 inside_below xch2 -0.07} {
     } -result {}
 }
 
-foreach {name channel shift} {settle xch2 0.09 gain xch1 0.09 level xch2 -0.09 order xch1 -0.09} {
+# The level bench reads the first cycle, so it checks the reset there
+foreach {name channel shift instant} {settle xch2 0.09 1170 gain xch1 0.09 1170 level xch2 -0.09 170 order xch1 -0.09 1170} {
     test benches-reset-$name "the $name bench refuses $channel [expr {$shift * 1000}] mV off vref" -body {
         reset_refusal [refusal {*}[planted $name reset_$name [reference_shift $channel $shift]]]
-    } -result [list xdut.$channel.ota [format %.3f $shift] 1170]
+    } -result [list xdut.$channel.ota [format %.3f $shift] $instant]
 }
 
 test benches-reset-missing {a readout without an ota node is refused} -body {

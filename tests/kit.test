@@ -17,7 +17,7 @@ test make-netlist-nokit {make with KIT=nokit stops at the netlist with the kit n
 
 test make-layout-nokit {make with KIT=nokit stops at the layout with the kit named} -body {
     # the sizes stand as built, so that the layout step is the one run
-    lassign [make_status KIT=nokit -o build/design/readout_ota.sizes.json build/gds/readout_ota.gds] status output
+    lassign [make_status KIT=nokit -o build/design/readout_ota.sizes.json -o build/design/readout_channel.sizes.json build/gds/readout_ota.gds] status output
     list [expr {$status != 0}] [regexp {readout.py: unknown kit 'nokit'} $output]
 } -result {1 1}
 

@@ -102,7 +102,7 @@ Every run passes the checks of `tests/startup.test`. With the shunt resistors .o
 |---|---|---|
 | `bench/settle.sp` | full-scale charge on both channels in cycles 0 and 1, and on out2 alone in cycle 2 with channel 1 idle, the metering step scaled so that 250 fC arrive at every capacitor corner; time from the xfer edge to the last entry into 0.1 % of the step, with the final value taken 1 ns before the sample's own falling edge, vdc 0.05 V and 0.15 V | t_ns (6 values), step_mv, sample_fall_ns |
 | `bench/gain.sp` | 25 % and 75 % of full scale through the bench's own cap_cmim in cycles 2 and 3; slope against Csrc/Cf x Cc/(Cc + Ch) from the nominal values, read 40 ns after tick 28 and 10 ns before tick 6 of the next cycle, both vdc ends; also 10 ns before the sample release, while the output still tracks X | error_pct (8 values), error_signed_pct, gain_mv_fc, error_tracking_pct |
-| `bench/level.sp` | zero charge, out1 - out2 at the same two instants and both vdc ends; the reading of largest magnitude is the sample's value | mismatch_mv, mismatch_reading_mv, level_offset_mv |
+| `bench/level.sp` | zero charge, out1 - out2 40 ns after tick 28 of the first cycle and 10 ns before tick 6 of the second, both vdc ends; the reading of largest magnitude is the sample's value | mismatch_mv, mismatch_reading_mv, level_offset_mv |
 | `bench/supply.sp` | full-scale charge, supply current over the second cycle (bias and ibias included), halved | channel_ua |
 | `bench/order.sp` | the clamp release swept over 80 ns and 40 ns before, at, and 40 ns and 100 ns after the reset end, one cycle each, zero charge | clamp_after_reset_ns, level_mv, shift_mv |
 | `bin/habsize bench loop` | Tian's probe at each channel's input, cut inside the readout's netlist (findings R1 and R2): amplify phase at four output levels and reset phase | pm_deg, ugf_mhz, ota_gain_db, ota_gain_end_db, reset_ugf_mhz |
@@ -117,7 +117,7 @@ The settle bench takes the sample's falling edge of each measured cycle from the
 
 ## Figures on the schematic
 
-From `signoff run signoff/readout.toml` in the `make test` run of this change (2026-12-24; schematic of the readout; 30 mismatch samples at tt):
+These figures are from before the readout was drawn, with Ch trimmed for the schematic (7 fF), a 0.5 ns step and the level read in the second cycle. From `signoff run signoff/readout.toml` in the `make test` run of commit 4c56cb0 (2026-12-24; schematic of the readout; 30 mismatch samples at tt):
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ The readings after tick 28 and before tick 6 of the next cycle agree within 0.01
 
 Against the run before the change of the bias, settling moved from 152.2, 171.7 and 128.5 ns at tt, ss_hot and ff_cold, with both channels stepping, to the worst of both patterns above. vcn no longer follows the pbias kick, so the both-channel pattern settles 23 to 48 ns sooner and out2 alone is now the slow pattern at tt and ss_hot (review B1). The mismatch moved from -0.19 / +0.19 mV. The bias copies of the operating-point check add devices to every deck, so each sample draws its mismatch differently, and vcn's own mismatch is shared by both channels either way. The supply moved by 2 uA, the gain error by 0.02 % at most.
 
-The loop of the readout, from `signoff sim signoff/readout.toml loop_readout --schematic` at each corner on the design of this change (both channels read the same):
+The loop of the readout on the schematic before the layout, from `signoff sim signoff/readout.toml loop_readout --schematic` (the bench now named `loop`) at each corner (both channels read the same):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -149,7 +149,7 @@ The loop of the readout, from `signoff sim signoff/readout.toml loop_readout --s
 
 At ff, 85 C, 1.08 V with typical capacitors, `bin/habsize bench loop`, run once before the change of the bias outside sign-off with a header for that case on the same schematic, read 60.5 deg of reset margin; the review's own probe read 55.7 deg there with the capacitors at bcs (review P1), which is the passives crossing that `habsize verify` will run.
 
-The reset margin of the readout is 5 deg below that of `readout_ota` with its own bias (68.6 deg at tt). A copy of the readout with one channel and a one-unit pbias branch reads the OTA cell's margins within 0.05 deg (`tests/cut.test`, bench-loop-cut), so the difference comes from the shared, stiffer pbias and not from the cut: the pbias swing through the stage-2 load's gate-drain capacitance gives the OTA alone a little local feedback that helps its reset margin. The phase-margin row of sign-off is still held on `readout_ota` after extraction (64.3 deg at ff_cold) until the readout is drawn, because a row on an undrawn cell can't pass.
+The reset margin of the readout is 5 deg below that of `readout_ota` with its own bias (68.6 deg at tt). A copy of the readout with one channel and a one-unit pbias branch reads the OTA cell's margins within 0.05 deg (`tests/cut.test`, bench-loop-cut), so the difference comes from the shared, stiffer pbias and not from the cut: the pbias swing through the stage-2 load's gate-drain capacitance gives the OTA alone a little local feedback that helps its reset margin. Since the readout is drawn, the phase-margin row judges the readout's own loop on its extraction.
 
 ## Settling with one channel idle
 
@@ -180,6 +180,7 @@ A clamp that opens while the reset is still closed lets the reset switch's charg
 ## Not met yet
 
 - PSRR at 1 MHz is 14 dB against the 40 dB stretch row. Before the CDS transfer the output carries 0.12 of the supply signal at 1 MHz (18.5 dB at tt).
-- The reset margin of the readout is 60.7 deg at ff_cold and 64.1 deg at ss_hot, above the 55 deg row but under the 65 deg target of the budget, and 55.7 deg in the review's probe at ff, 85 C, 1.08 V with bcs capacitors.
+- The reset margin of the extracted readout is 58.2 deg at ff_cold with C only and 56.9 deg with R and C, above the 55 deg row but under the 65 deg target of the budget; on the schematic the review's probe read 55.7 deg at ff, 85 C, 1.08 V with bcs capacitors.
+- The wiring capacitance on X, on the outputs and across Cf is over the gain budget's allowances (`doc/extraction.md`); the trim of Ch holds the gain row instead, with 0.2 % left at ff_cold.
 - The sample switch's charge adds about +0.17 % of gain at tt, over its 0.15 % budget line; the Ch fit hides it in the held figure, and `error_tracking_pct` shows it.
 - The OTA's 1/f corner is about 600 kHz against the 100 kHz stretch row, set by the 3.04/0.5 um mirror units; `doc/noise.md` gives the budget and the levers.
