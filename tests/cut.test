@@ -354,6 +354,24 @@ foreach bench {loop psrr noise} {
     } -result {1 1 1}
 }
 
+# The review's random draw (design review P1), planted from its patch: the
+# row has no figure, because the bench's operating-point check refuses, and
+# sign-off counts a refused run as no catch, so the case is held here.
+test bench-loop-mnb3 {the loop bench refuses the readout with MNB3's gate on vdd} -body {
+    set copy [file join $work mnb3_vdd]
+    file delete -force $copy
+    file mkdir [file join $copy design] [file join $copy layout]
+    file copy [file join $root design readout.spice] [file join $copy design]
+    file copy [file join $root layout readout.py] [file join $copy layout]
+    exec patch -p1 -s -d $copy -i [file join $root tests faults mnb3_vdd.patch]
+    set netlist [file join $copy readout_schematic.spice]
+    write_text $netlist "[read_text [file join $copy design readout.spice]]\n[read_text [file join $root design readout_channel.spice]]"
+    set settings [dict replace [tt_settings [file join $work mnb3_vdd_loop]] SIGNOFF_NETLIST $netlist]
+    lassign [bench_command $settings loop] status output
+    puts "bench-loop-mnb3: $output"
+    list $status [regexp {bias check: vcp [0-9.e+-]+ V against its diode copy} $output] [regexp {pm_deg} $output]
+} -result {1 1 0}
+
 test bench-loop-reset-open {the loop bench refuses a readout whose reset never closes} -body {
     set netlist [file join $work reset_open.spice]
     set text [read_text [schematic_netlist]]
