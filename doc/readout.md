@@ -115,6 +115,26 @@ Before a bench prints any figure it checks the operating point it started from. 
 
 The settle bench takes the sample's falling edge of each measured cycle from the simulation and judges the 0.1 % band only up to it. It refuses to print t_ns unless the output has stayed in the band for 60 ns (`hold_min`) when the sample opens. With the sample released at tick 24 instead of 28, the old bench read 180.1 ns at every corner, the release instant itself. The planted change (`tests/cases/settle_early_release.patch`, applied to a copy of the sequencer) is refused on the schematic at tt, where out2 alone has been settled for 53 ns when the sample opens. `tests/benches.test` runs each deck on an ideal readout (`tests/cases/readout_ideal.spice`) whose answers were worked out by hand, and `tests/cut.test` holds the netlist cut and the command benches.
 
+## Figures after extraction
+
+The readout is drawn by `layout/readout.py`: two channels, the second mirrored, on either side of the shared bias, joined by Metal5 buses under them, 250.8 x 348.2 um (87308 um2). In each channel the OTA's rows stand as in `readout_ota` without its bias, then the Miller capacitor, Cf, the phase drivers, the switches with their dummies, Cc and, 10 um above it, Ch. All three cells pass the kit's DRC and LVS in sign-off. From `signoff run signoff/readout.toml` in the clean-clone CI of commit 62f32e0 (2026-12-24; the readout extracted with capacitance only, `doc/extraction.md`; 30 mismatch samples at tt):
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Settling, t_ns, both channels stepped | 100.3 to 100.6 | 132.3 to 133.1 | 115.7 to 115.9 | 200 |
+| Settling, t_ns, out2 alone | 124.9 to 125.2 | 161.5 to 162.4 | 91.7 | 200 |
+| Gain error, error_pct, worst | 0.34 | 0.64 | 0.80 | 1 |
+| Supply per channel, uA | 285.2 | 282.2 | 290.4 | 400 |
+| Reset-phase margin, deg | 61.0 | 61.8 | 58.2 | 55 |
+| Amplify-phase margin, deg | 87.3 to 87.6 | 87.4 to 87.7 | 87.2 to 87.6 | 55 |
+| OTA gain at the slope points, dB | 73.8, 74.9 | 71.2, 72.1 | 76.4, 77.6 | 70 (stretch) |
+| Output noise after CDS, out_uv, uV rms | 574.3 | 591.4 | 543.3 | 700 |
+| OTA 1/f corner, corner_khz, kHz | 595.5 | 611.9 | 576.8 | 100 (stretch) |
+| PSRR at 1 MHz after CDS, dB | 13.9 | 13.7 | 13.7 | 40 (stretch) |
+| DC level mismatch, mean -/+ 3 sigma, mV | -0.19 / +0.16 | | | 5 |
+
+The gain error by reading and corner, and the R and C figures beside these, are in `doc/extraction.md`. Sign-off noted that in the gain and settle benches an operating point converged only by ngspice's transient fallback; which runs did so was not read. The bias and reset checks passed in every run that gave a figure.
+
 ## Figures on the schematic
 
 These figures are from before the readout was drawn, with Ch trimmed for the schematic (7 fF), a 0.5 ns step and the level read in the second cycle. From `signoff run signoff/readout.toml` in the `make test` run of commit 4c56cb0 (2026-12-24; schematic of the readout; 30 mismatch samples at tt):
