@@ -37,6 +37,16 @@ already holds (review R8). The 1/f corner is the frequency where the summed
 devices carry almost all of both, so it stands for the OTA's
 input-referred corner.
 
+The 100 GHz stop holds on the schematic and on the capacitance-only
+extraction that sign-off judges, where Ch ends the spectrum at the output
+(565.4 uV stopped at 1 GHz, 571.9 uV at 100 GHz, at tt on the drawn
+readout). On an extraction with R it does not: about 22 ohm of wiring in
+series with Ch, the lead from the out pin and Ch's return to the vss pin,
+puts a flat thermal floor on the ideal output pin above 1 GHz, and the
+figure then follows the stop (567.1 uV at 1 GHz, 640.9 uV at 100 GHz and
+943.2 uV at 1 THz). A next stage with its own bandwidth and local ground
+would see little of it (`doc/extraction.md`).
+
 Single runs of `bin/habsize bench noise -cell readout` on the schematic on
 2026-12-24, with the corner headers that `habsize budget` writes (the same
 models, temperature and supply as sign-off's); both channels print the
