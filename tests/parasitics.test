@@ -46,7 +46,7 @@ proc command {args} {
     list $status $output
 }
 
-test parasitics-inside {a channel just inside every budget passes, with each figure as summed by hand} -body {
+test parasitics-inside {a channel just inside every budget passes, each figure the sum of its case's capacitors} -body {
     set result [habsize::parasitics::measure $channel_case readout_channel]
     list [lmap figure {x_shunt out_shunt across_cf x_out} {femto $result readout_channel $figure}] \
         [femto $result shared vcn] [femto $result shared pbias] \
@@ -134,7 +134,7 @@ test parasitics-command {bin/habsize parasitics exits 1 past a budget and 0 insi
 # The plate-edge estimate against Magic's extraction of one PCell alone, in
 # the kit's setup. The estimate agrees within 0.1 %, and the plain product of
 # perimeter and edge coefficient would be 3.8 times the top-to-bottom figure.
-test parasitics-plate-magic {plate edges by hand within 5 % of Magic on an 18.2 um cmim (Cf)} -body {
+test parasitics-plate-magic {plate edges from the closed-form calculation within 5 % of Magic on an 18.2 um cmim (Cf)} -body {
     set gds [file join $work mim.gds]
     set spice [file join $work mim.spice]
     exec env KLAYOUT_PATH=[file join $pdk_root ihp-sg13g2 libs.tech klayout] \
