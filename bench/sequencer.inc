@@ -1,11 +1,19 @@
 * Phase sequencer through d_cosim, with tick n beginning at the rising clock edge at (20 + 20 n) ns
 
-* 50 MHz clock and reset at 1 V control levels. arst_n starts high and falls
-* at 1 ns because the Verilator model only resets on a falling arst_n. Held low
-* from t = 0, it would leave every phase low up to the first clock edge.
-vseqclk seq_clk_a 0 pulse(0 1 20n 0.1n 0.1n 9.9n 20n)
+* 50 MHz clock, high from 0 to 10 ns in each period. It is a digital
+* oscillator rather than an analog pulse, because every 0.1 ns edge of a
+* pulse source cut the analog time step to 10 ps and doubled the timepoints
+* of a transient.
+vseqcntl seq_cntl 0 0
+aseqclk seq_cntl seq_clk seq_osc
+.model seq_osc d_osc cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=180
++ rise_delay=10p fall_delay=10p
+
+* Reset at a 1 V control level. arst_n starts high and falls at 1 ns because
+* the Verilator model only resets on a falling arst_n. Held low from t = 0, it
+* would leave every phase low up to the first clock edge.
 vseqreset seq_arst_n_a 0 pwl(0 1 1n 1 1.1n 0 10n 0 10.1n 1)
-aseqin [seq_clk_a seq_arst_n_a] [seq_clk seq_arst_n] seq_in
+aseqin [seq_arst_n_a] [seq_arst_n] seq_in
 .model seq_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
 
 * Verilator build of rtl/phase_sequencer.v

@@ -148,9 +148,9 @@ test no-ngspice {a missing ngspice stops the command} -setup {
 
 # Sign-off corners
 
-test limits-corners {the limits file gives one temperature a process} -body {
+test limits-corners {the limits file gives each process its temperatures, ff two} -body {
     habsize::charac::corner_temps [file join $root signoff readout.limits.toml]
-} -result {tt 27 ss 85 ff -40}
+} -result {tt 27 ss 85 ff {-40 85}}
 
 test limits-missing {a missing limits file is an error} -body {
     habsize::charac::corner_temps [file join $cases charac_no_such.toml]

@@ -5,8 +5,8 @@ namespace eval habsize::bench {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Model sections, temperature and supply. The first three are the corners
-    # of signoff/readout.limits.toml; the others lie outside sign-off and keep
-    # typical passives. At 85 C and 1.32 V vcp and with it vcn sit highest,
+    # that every row of signoff/readout.limits.toml judges; the others keep
+    # typical passives, so sign-off runs none of them. At 85 C and 1.32 V vcp and with it vcn sit highest,
     # which takes the NMOS cascodes closest to triode.
     variable corners {
         tt          {mos mos_tt cap cap_typ res res_typ temp 27 vdd 1.2}

@@ -26,13 +26,13 @@ On a machine of the project's kind (Debian 13 with ngspice 45, KLayout, Tcl 8.6 
 | `make redraw` | draws every cell again from the sizes in `build/design`, whatever the file times say; the faults' builds use it |
 | `klayout -zz -r layout/guard_ring.py -rd gds=build/gds/readout.gds -rd cell=readout` | checks that closed, contacted N-well and substrate rings enclose each input pair, each channel's in its own rings (cells readout_ota, readout_channel and readout) |
 
-The tests include the tables against single ngspice operating points, the sizing's estimates against the loop bench, the guard-ring check on small layouts and on the three drawn cells, the switch-dummy check and the parasitics report on small netlists and on the extracted readout, the bias start-up of the OTA and the readout from a supply ramp and a step, the VDS - VDSAT headroom of every device group at six corner cases, its input-referred noise against a hand value, the noise bench's output noise against a hand value and against the injection budget, the budget against .noise point by point, the memo's CDS arithmetic, the loop bench at ff, 85 C, 1.08 V and at ff and fs, 85 C, 1.32 V, which sign-off does not run, every bench's refusal to measure when the bias lines are off their diode copies, the sequencer's testbench and its edges in ngspice through d_cosim, the netlist cut of the command benches, and every bench's measurement on an ideal readout whose answers were worked out by hand. A test that fails on the design as it stands is listed with its reason in `tests/misses`. It still runs, it is reported as a listed miss, and it does not count as a failure; a listed test that passes counts as one, so that the list stays true.
+The tests include the tables against single ngspice operating points, the sizing's estimates against the loop bench, the guard-ring check on small layouts and on the three drawn cells, the switch-dummy check and the parasitics report on small netlists and on the extracted readout, the bias start-up of the OTA and the readout from a supply ramp and a step, the VDS - VDSAT headroom of every device group at six corner cases, its input-referred noise against a hand value, the noise bench's output noise against a hand value and against the injection budget, the budget against .noise point by point, the memo's CDS arithmetic, the loop bench at ff, 85 C, 1.08 V and at ff and fs, 85 C, 1.32 V with typical capacitors and resistors, which sign-off does not run, every bench's refusal to measure when the bias lines are off their diode copies, the sequencer's testbench and its edges in ngspice through d_cosim, the netlist cut of the command benches, and every bench's measurement on an ideal readout whose answers were worked out by hand. A test that fails on the design as it stands is listed with its reason in `tests/misses`. It still runs, it is reported as a listed miss, and it does not count as a failure; a listed test that passes counts as one, so that the list stays true.
 
 `bash .ci/run` is what CI runs. It installs the Debian packages it needs when they are missing (make, tcl, tcllib, rsync, patch), checks that ngspice, KLayout, Magic, Verilator, Icarus Verilog and signoff are on the PATH, runs `make test` and prints `signoff/pending`.
 
 ## Sign-off
 
-The project needs the `signoff` tool on the PATH. `signoff run signoff/readout.toml` judges the layouts (the kit's DRC, LVS and extraction) and simulates every row of the specification on the extracted netlists at the corners tt, ss_hot and ff_cold. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not built or not met yet, and it is printed by CI.
+The project needs the `signoff` tool on the PATH. `signoff run signoff/readout.toml` judges the layouts (the kit's DRC, LVS and extraction) and simulates every row of the specification on the extracted netlists at the corners tt, ss_hot and ff_cold. The row `phase_margin_crossings` runs the loop bench at two more corners, ss_hot_bcs (ss, 85 C, 1.08 V) and ff_hot_low_bcs (ff, 85 C, 1.08 V), both with bcs capacitors and resistors. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not built or not met yet, and it is printed by CI.
 
 Sign-off also holds the committed sizes, netlists and bench parameters equal to the ones the build writes, and plants the faults of `tests/faults` in a copy of the project: the Miller capacitor cut to a quarter must fail the phase-margin row, the feedback capacitor shrunk by 3 % the charge-gain row, one channel's clamp dummy removed our own switch-dummy check on the extracted readout, and a clamp released before the reset ends the sequencer's testbench. The phase-margin row is judged on the readout's own loop (`bin/habsize bench loop`); the OTA cell's loop deck is kept as a cell figure. MNB3's gate moved to vdd, the review's random draw, makes the loop bench refuse to measure, which sign-off counts as no catch, so `tests/cut.test` holds that patch.
 

@@ -3,7 +3,10 @@
 The binding row is 700 uV rms at each output after CDS (`output_noise`,
 figure `noise.out_uv`); the stretch row asks for an input-referred 1/f
 corner of the OTA of at most 100 kHz (`flicker_corner`, figure
-`noise.corner_khz`). Two habsize commands serve them:
+`noise.corner_khz`). The noise figures take vref, vdc and ibias as
+noiseless. vref's noise adds to the OTA's input noise, and vdc's is held
+on X when the clamp opens, so both must be quiet sources. Two habsize
+commands serve the rows:
 
 - `bin/habsize bench noise -cell readout`, the command bench that sign-off
   runs at tt, ss_hot and ff_cold;
@@ -19,9 +22,9 @@ and from each output to vdc, which set the operating point and add no
 noise. The CDS interval dt is 300 ns, from the clamp's release to the
 sample's release.
 
-All figures below are of the schematic. The readout is not drawn yet, so
-the row stays in `signoff/pending` until issue 20 judges it on the
-extracted netlist.
+The figures below are of the schematic unless a paragraph names the
+extraction. Sign-off judges the row on the extracted readout, and its
+figures are in `doc/readout.md` (Figures after extraction).
 
 ## Noise bench
 
@@ -275,6 +278,7 @@ side at fixed tail current.
 - The transient CDS bench with trnoise sources (issue 17), against which
   the budget's sqrt(2) white factor and 1/f suppression are to be held;
   the row `habsize:budget:trnoise_match` stays in `signoff/pending`.
-- The extracted readout (issue 20): every figure here is of the schematic.
+- The budget and the levers on the extracted readout: they were run on
+  the schematic only.
 - CI runs the budget at tt only; ss_hot and ff_cold come from `make
   budget`, outside CI.

@@ -1,6 +1,6 @@
 # The readout channel and the two-channel readout
 
-Each channel integrates the charge that arrives at its input on a 500 fF MIM feedback capacitor, and a correlated double sampler turns the integrator's output step into a level on a hold capacitor. The two channels of `readout` share one bias block, fed by 10 uA at `ibias`. Everything here is the schematic that `habsize size` writes from `specs/readout.tcl` (`design/readout_channel.spice`, `design/readout.spice`); the layout of both cells comes in the next issue.
+Each channel integrates the charge that arrives at its input on a 500 fF MIM feedback capacitor, and a correlated double sampler turns the integrator's output step into a level on a hold capacitor. The two channels of `readout` share one bias block, fed by 10 uA at `ibias`. The schematics are the ones that `habsize size` writes from `specs/readout.tcl` (`design/readout_channel.spice`, `design/readout.spice`), and `layout/readout.py` draws both cells from the same sizes.
 
 ## Channel
 
@@ -83,7 +83,7 @@ Every run passes the checks of `tests/startup.test`. With the shunt resistors .o
 
 ## Phase sequencer
 
-`rtl/phase_sequencer.v` drives the phases from a 50 MHz clock, so one CDS cycle is 50 ticks of 20 ns. The benches run its Verilator build (`make sequencer`, with ngspice's vlnggen script) through d_cosim; `bench/sequencer.inc` holds the clock, the reset and the bridges, and tick n starts at 20 + 20 n ns.
+`rtl/phase_sequencer.v` drives the phases from a 50 MHz clock, so one CDS cycle is 50 ticks of 20 ns. The benches run its Verilator build (`make sequencer`, with ngspice's vlnggen script) through d_cosim; `bench/sequencer.inc` holds the clock, the reset and the bridges, and tick n starts at 20 + 20 n ns. The clock is a digital oscillator (d_osc), so its edges set no analog breakpoints. With the analog pulse clock it replaced, whose 0.1 ns edges each cut the time step to 10 ps, one transient of the level bench on the extracted readout took 2135 timepoints instead of 961.
 
 | Tick | Event |
 |---|---|
@@ -167,7 +167,7 @@ The loop of the readout on the schematic before the layout, from `signoff sim si
 | Amplify crossover, MHz | 7.56 to 7.69 | 6.01 to 6.17 | 9.76 to 9.90 |
 | OTA gain at the slope points, dB | 73.8, 74.9 | 71.2, 72.1 | 76.4, 77.6 |
 
-At ff, 85 C, 1.08 V with typical capacitors, `bin/habsize bench loop`, run once before the change of the bias outside sign-off with a header for that case on the same schematic, read 60.5 deg of reset margin; the review's own probe read 55.7 deg there with the capacitors at bcs (review P1), which is the passives crossing that `habsize verify` will run.
+At ff, 85 C, 1.08 V with typical capacitors, `bin/habsize bench loop`, run once before the change of the bias outside sign-off with a header for that case on the same schematic, read 60.5 deg of reset margin; the review's own probe read 55.7 deg there with the capacitors at bcs (review P1), where the extracted readout fails the 55 deg row (Not met yet).
 
 The reset margin of the readout is 5 deg below that of `readout_ota` with its own bias (68.6 deg at tt). A copy of the readout with one channel and a one-unit pbias branch reads the OTA cell's margins within 0.05 deg (`tests/cut.test`, bench-loop-cut), so the difference comes from the shared, stiffer pbias and not from the cut: the pbias swing through the stage-2 load's gate-drain capacitance gives the OTA alone a little local feedback that helps its reset margin. Since the readout is drawn, the phase-margin row judges the readout's own loop on its extraction.
 
@@ -200,7 +200,7 @@ A clamp that opens while the reset is still closed lets the reset switch's charg
 ## Not met yet
 
 - PSRR at 1 MHz is 14 dB against the 40 dB stretch row. Before the CDS transfer the output carries 0.12 of the supply signal at 1 MHz (18.5 dB at tt).
-- The reset margin of the extracted readout is 58.2 deg at ff_cold with C only and 56.9 deg with R and C, above the 55 deg row but under the 65 deg target of the budget; on the schematic the review's probe read 55.7 deg at ff, 85 C, 1.08 V with bcs capacitors.
+- The reset margin of the extracted readout is 58.2 deg at ff_cold with C only and 56.9 deg with R and C, above the 55 deg row but under the 65 deg target of the budget. At ss, 85 C, 1.08 V and at ff, 85 C, 1.08 V, both with bcs capacitors and resistors, the extracted readout fails the 55 deg row (`phase_margin_crossings`, listed). Sign-off read 53.1 deg at ss_hot_bcs and 53.7 deg at ff_hot_low_bcs in the clean-clone CI run of commit 234cae5.
 - The wiring capacitance on X, on the outputs and across Cf is over the gain budget's allowances (`doc/extraction.md`); the trim of Ch holds the gain row instead, with 0.2 % left at ff_cold.
 - The sample switch's charge adds about +0.17 % of gain at tt, over its 0.15 % budget line; the Ch fit hides it in the held figure, and `error_tracking_pct` shows it.
 - The OTA's 1/f corner is about 600 kHz against the 100 kHz stretch row, set by the 3.04/0.5 um mirror units; `doc/noise.md` gives the budget and the levers.
