@@ -21,5 +21,14 @@ aseq [seq_clk seq_arst_n] [seq_rst seq_clamp seq_sample seq_xfer] seq_rtl
 .model seq_rtl d_cosim simulation="$ROOT/build/sequencer/phase_sequencer.so" delay=10p
 
 * Phase nodes from 0 to vdd
-aseqout [seq_rst seq_clamp seq_sample seq_xfer] [rst clamp sample xfer] seq_out
+aseqout [seq_rst seq_clamp seq_sample seq_xfer] [seq_rst_a seq_clamp_a seq_sample_a xfer] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+
+* rst, clamp and sample are held closed up to 0.5 ns, before the
+* sequencer's own reset, so that no node of a readout floats in the
+* operating point. With the inputs, X and outputs floating, its gmin
+* stepping took 1000 to 4000 iterations or failed over to source stepping.
+vseqpor seq_por 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+bseqrst rst 0 v = max(v(seq_rst_a), v(seq_por))
+bseqclamp clamp 0 v = max(v(seq_clamp_a), v(seq_por))
+bseqsample sample 0 v = max(v(seq_sample_a), v(seq_por))

@@ -5,12 +5,12 @@
 .control
 tran 0.1n 2.1u
 
-* Crossings of half vdd, in ns
-meas tran sample_rise when v(sample)=0.6 rise=2
-meas tran rst_fall when v(rst)=0.6 fall=2
-meas tran clamp_fall when v(clamp)=0.6 fall=2
-meas tran xfer_rise when v(xfer)=0.6 rise=2
-meas tran sample_fall when v(sample)=0.6 fall=2
+* Crossings of half vdd in the second cycle, which begins at 1020 ns
+meas tran sample_rise when v(sample)=0.6 rise=1 from=1020n
+meas tran rst_fall when v(rst)=0.6 fall=1 from=1020n
+meas tran clamp_fall when v(clamp)=0.6 fall=1 from=1020n
+meas tran xfer_rise when v(xfer)=0.6 rise=1 from=1020n
+meas tran sample_fall when v(sample)=0.6 fall=1 from=1020n
 let sample_rise_ns = sample_rise * 1e9
 let rst_fall_ns = rst_fall * 1e9
 let clamp_fall_ns = clamp_fall * 1e9
