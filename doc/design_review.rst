@@ -184,7 +184,7 @@ The six-unit pbias branch, the output load range, the trimmed Ch, the channel's 
    * - P1
      - The phase-margin row is judged on ``readout_ota``, but the readout's reset margin is about 5 degrees lower at every corner (63.5, 64.1 and 60.8 degrees at tt, ss_hot and ff_cold on the schematic). At ff, 85 C, 1.08 V the review's probe read 55.7 degrees with the capacitors at bcs; ``bin/habsize bench loop`` reads 60.5 degrees there with typical capacitors. The loss comes from the stiffer pbias (one channel on the six-unit bias reads 63.8 degrees at tt).
      - serious
-     - The row now judges the readout's own loop on its extraction (bench ``loop``, ``bin/habsize bench loop -cell readout``); readout_ota keeps its deck as the cell figure ``loop_ota``, which no row judges. The extracted readout reads 61.01, 61.80 and 58.19 degrees with C only and 59.57, 60.52 and 56.89 degrees with R and C (``doc/extraction.md``). The compensation still has to win back margin at ff_cold and at the two passives crossings, ss and ff at 85 C and 1.08 V with bcs capacitors and resistors, where the extracted readout fails the row with 53.1 and 53.7 degrees (sign-off in the clean-clone CI run of commit 234cae5). ``habsize size`` does not model the passives corners yet. The review's random draw, MNB3's gate moved from ibias to vdd, is the fault mnb3_vdd: on the drawn readout vcp falls to 9 mV against its diode copy at 0.45 V, so the loop bench's bias check refuses to measure and the row has no figure at any corner. Sign-off counts a refused run as no catch (its fault run of 2026-12-24 said so), so the patch is held by a test instead.
+     - The row now judges the readout's own loop on its extraction (bench ``loop``, ``bin/habsize bench loop -cell readout``); readout_ota keeps its deck as the cell figure ``loop_ota``, which no row judges. The extracted readout reads 61.01, 61.80 and 58.19 degrees with C only and 59.57, 60.52 and 56.89 degrees with R and C (``doc/extraction.md``). The compensation still has to win back margin at ff_cold and at the two passives crossings, ss and ff at 85 C and 1.08 V with bcs capacitors and resistors, where the extracted readout fails the row with 53.1 and 53.7 degrees (sign-off in the clean-clone CI run of commit 00cbbc2). ``habsize size`` does not model the passives corners yet. The review's random draw, MNB3's gate moved from ibias to vdd, is the fault mnb3_vdd: on the drawn readout vcp falls to 9 mV against its diode copy at 0.45 V, so the loop bench's bias check refuses to measure and the row has no figure at any corner. Sign-off counts a refused run as no catch (its fault run of 2026-12-24 said so), so the patch is held by a test instead.
      - spec:phase_margin in ``signoff run``; fault miller_quarter; ``tests/cut.test`` (bench-loop-mnb3, the patch ``tests/faults/mnb3_vdd.patch`` on a copy of the schematic); ``tests/cut.test`` (bench-loop-reset, a listed miss that now records the gap between the cell and the readout); spec:phase_margin_crossings at ss_hot_bcs and ff_hot_low_bcs, which fails and is listed in ``signoff/pending``
    * - P2
      - At ss, -40 C, 1.08 V the bias starts only as leakage charges vcn: the pbias branch's cascode MNB2C takes its gate from vcn, and vcn is fed from a copy of pbias. The review's probe took 16.8 us to full supply current after a 1 us ramp and 32.9 us after a 20 us ramp; with the one-unit branch of the OTA cell the bias had not started after 60 us. No bench sees it, because each starts from a DC operating point; at ss, -40 C the readout's operating point itself lands with pbias and vcp near 0 V.

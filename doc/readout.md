@@ -117,23 +117,25 @@ The settle bench takes the sample's falling edge of each measured cycle from the
 
 ## Figures after extraction
 
-The readout is drawn by `layout/readout.py`: two channels, the second mirrored, on either side of the shared bias, joined by Metal5 buses under them, 250.8 x 348.2 um (87308 um2). In each channel the OTA's rows stand as in `readout_ota` without its bias, then the Miller capacitor, Cf, the phase drivers, the switches with their dummies, Cc and, 10 um above it, Ch. All three cells pass the kit's DRC and LVS in sign-off. From `signoff run signoff/readout.toml` in the clean-clone CI of commit 62f32e0 (2026-12-24; the readout extracted with capacitance only, `doc/extraction.md`; 30 mismatch samples at tt):
+The readout is drawn by `layout/readout.py`: two channels, the second mirrored, on either side of the shared bias, joined by Metal5 buses under them, 250.8 x 348.2 um (87308 um2). In each channel the OTA's rows stand as in `readout_ota` without its bias, then the Miller capacitor, Cf, the phase drivers, the switches with their dummies, Cc and, 10 um above it, Ch. All three cells pass the kit's DRC and LVS in sign-off. From `signoff run signoff/readout.toml` in the clean-clone CI of commit 00cbbc2 (2026-12-25; the readout extracted with capacitance only, `doc/extraction.md`; 30 mismatch samples at each corner):
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Settling, t_ns, both channels stepped | 100.3 to 100.6 | 132.3 to 133.1 | 115.7 to 115.9 | 200 |
-| Settling, t_ns, out2 alone | 124.9 to 125.2 | 161.5 to 162.4 | 91.7 | 200 |
-| Gain error, error_pct, worst | 0.34 | 0.64 | 0.80 | 1 |
-| Supply per channel, uA | 285.2 | 282.2 | 290.4 | 400 |
+| Settling, t_ns, both channels stepped | 100.5 to 100.7 | 132.2 to 133.2 | 115.6 to 115.9 | 200 |
+| Settling, t_ns, out2 alone | 124.9 to 125.1 | 161.5 to 162.3 | 91.6 to 91.7 | 200 |
+| Gain error, error_pct, worst | 0.34 | 0.64 | 0.79 | 1 |
+| Supply per channel, uA | 285.2 | 282.2 | 290.3 | 400 |
 | Reset-phase margin, deg | 61.0 | 61.8 | 58.2 | 55 |
 | Amplify-phase margin, deg | 87.3 to 87.6 | 87.4 to 87.7 | 87.2 to 87.6 | 55 |
 | OTA gain at the slope points, dB | 73.8, 74.9 | 71.2, 72.1 | 76.4, 77.6 | 70 (stretch) |
 | Output noise after CDS, out_uv, uV rms | 574.3 | 591.4 | 543.3 | 700 |
 | OTA 1/f corner, corner_khz, kHz | 595.5 | 611.9 | 576.8 | 100 (stretch) |
 | PSRR at 1 MHz after CDS, dB | 13.9 | 13.7 | 13.7 | 40 (stretch) |
-| DC level mismatch, mean -/+ 3 sigma, mV | -0.19 / +0.16 | | | 5 |
+| DC level mismatch, mean -/+ 3 sigma, mV | -0.19 / +0.16 | -0.14 / +0.12 | -0.25 / +0.21 | 5 |
 
-The gain error by reading and corner, and the R and C figures beside these, are in `doc/extraction.md`. Sign-off noted that in the gain and settle benches an operating point converged only by ngspice's transient fallback; which runs did so was not read. The bias and reset checks passed in every run that gave a figure.
+The row `phase_margin_crossings` runs the loop bench at ss_hot_bcs and ff_hot_low_bcs, ss and ff transistors at 85 C and 1.08 V with bcs capacitors and resistors. The same run read a reset-phase margin of 53.1 deg at ss_hot_bcs and 53.7 deg at ff_hot_low_bcs, under the 55 deg row (Not met yet), and amplify-phase margins of 84.1 to 84.7 deg.
+
+The gain error by reading and corner, and the R and C figures beside these, are in `doc/extraction.md`. No operating point of this run needed ngspice's transient fallback. Before the sequencer include held the phases closed at t = 0, the CI run of commit 234cae5 needed it in the gain and settle benches at ss_hot and in ten level samples at ff_cold. The bias and reset checks passed in every run that gave a figure.
 
 ## Figures on the schematic
 
@@ -200,7 +202,7 @@ A clamp that opens while the reset is still closed lets the reset switch's charg
 ## Not met yet
 
 - PSRR at 1 MHz is 14 dB against the 40 dB stretch row. Before the CDS transfer the output carries 0.12 of the supply signal at 1 MHz (18.5 dB at tt).
-- The reset margin of the extracted readout is 58.2 deg at ff_cold with C only and 56.9 deg with R and C, above the 55 deg row but under the 65 deg target of the budget. At ss, 85 C, 1.08 V and at ff, 85 C, 1.08 V, both with bcs capacitors and resistors, the extracted readout fails the 55 deg row (`phase_margin_crossings`, listed). Sign-off read 53.1 deg at ss_hot_bcs and 53.7 deg at ff_hot_low_bcs in the clean-clone CI run of commit 234cae5.
+- The reset margin of the extracted readout is 58.2 deg at ff_cold with C only and 56.9 deg with R and C, above the 55 deg row but under the 65 deg target of the budget. At ss, 85 C, 1.08 V and at ff, 85 C, 1.08 V, both with bcs capacitors and resistors, the extracted readout fails the 55 deg row (`phase_margin_crossings`, listed). Sign-off read 53.1 deg at ss_hot_bcs and 53.7 deg at ff_hot_low_bcs in the clean-clone CI run of commit 00cbbc2.
 - The wiring capacitance on X, on the outputs and across Cf is over the gain budget's allowances (`doc/extraction.md`); the trim of Ch holds the gain row instead, with 0.2 % left at ff_cold.
 - The sample switch's charge adds about +0.17 % of gain at tt, over its 0.15 % budget line; the Ch fit hides it in the held figure, and `error_tracking_pct` shows it.
 - The OTA's 1/f corner is about 600 kHz against the 100 kHz stretch row, set by the 3.04/0.5 um mirror units; `doc/noise.md` gives the budget and the levers.
