@@ -26,7 +26,7 @@ On a machine of the project's kind (Debian 13 with ngspice 45, KLayout, Tcl 8.6 
 | `make redraw` | draws every cell again from the sizes in `build/design`, whatever the file times say; the faults' builds use it |
 | `klayout -zz -r layout/guard_ring.py -rd gds=build/gds/readout.gds -rd cell=readout` | checks that closed, contacted N-well and substrate rings enclose each input pair, each channel's in its own rings (cells readout_ota, readout_channel and readout) |
 
-The tests include the tables against single ngspice operating points, the sizing's estimates against the loop bench, the guard-ring check on small layouts and on the three drawn cells, the switch-dummy check and the parasitics report on small netlists and on the extracted readout, the bias start-up of the OTA and the readout from a supply ramp and a step, the VDS - VDSAT headroom of every device group at six corner cases, its input-referred noise against a hand value, the noise bench's output noise against a hand value and against the injection budget, the budget against .noise point by point, the memo's CDS arithmetic, the loop bench at ff, 85 C, 1.08 V and at ff and fs, 85 C, 1.32 V with typical capacitors and resistors, which sign-off does not run, every bench's refusal to measure when the bias lines are off their diode copies, the sequencer's testbench and its edges in ngspice through d_cosim, the netlist cut of the command benches, and every bench's measurement on an ideal readout whose answers were worked out by hand. A test that fails on the design as it stands is listed with its reason in `tests/misses`. It still runs, it is reported as a listed miss, and it does not count as a failure; a listed test that passes counts as one, so that the list stays true.
+The tests include the tables against single ngspice operating points, the sizing's estimates against the loop bench, the guard-ring check on small layouts and on the three drawn cells, the switch-dummy check and the parasitics report on small netlists and on the extracted readout, the bias start-up of the OTA and the readout from a supply ramp and a step, the VDS - VDSAT headroom of every device group at six corner cases, its input-referred noise against a hand value, the noise bench's output noise against a hand value and against the injection budget, the budget against .noise point by point, the memo's CDS arithmetic, the loop bench at ff, 85 C, 1.08 V and at ff and fs, 85 C, 1.32 V with typical capacitors and resistors, which sign-off does not run, every bench's refusal to measure when the bias lines are off their diode copies, the sequencer's testbench and its edges in ngspice through d_cosim, the netlist cut of the command benches, and every bench's measurement on an ideal readout whose answers were worked out by hand. A whole run gives each test file a process of its own, as many at once as `nproc` allows. A test that fails on the design as it stands is listed with its reason in `tests/misses`. It still runs, it is reported as a listed miss, and it does not count as a failure; a listed test that passes counts as one, so that the list stays true.
 
 `bash .ci/run` is what CI runs. It installs the Debian packages it needs when they are missing (make, tcl, tcllib, rsync, patch), checks that ngspice, KLayout, Magic, Verilator, Icarus Verilog and signoff are on the PATH, runs `make test` and prints `signoff/pending`.
 
