@@ -83,7 +83,7 @@ Every run passes the checks of `tests/startup.test`. With the shunt resistors .o
 
 ## Phase sequencer
 
-`rtl/phase_sequencer.v` drives the phases from a 50 MHz clock, so one CDS cycle is 50 ticks of 20 ns. The benches run its Verilator build (`make sequencer`, with ngspice's vlnggen script) through d_cosim; `bench/sequencer.inc` holds the clock, the reset and the bridges, and tick n starts at 20 + 20 n ns. The clock is a digital oscillator (d_osc), so its edges set no analog breakpoints. With the analog pulse clock it replaced, whose 0.1 ns edges each cut the time step to 10 ps, one transient of the level bench on the extracted readout took 2135 timepoints instead of 961. The include also holds rst, clamp and sample closed for the first 0.5 ns, before the sequencer's own reset at 1 ns, so that no node of the readout floats in the operating point. With the inputs, X and the outputs floating, ngspice's gmin stepping took 1000 to 4000 iterations, or failed and fell over to source stepping, and it takes 640 to 1100 with them held (level bench, four mismatch samples).
+`rtl/phase_sequencer.v` drives the phases from a 50 MHz clock, so one CDS cycle is 50 ticks of 20 ns. The benches run its Verilator build (`make sequencer`, with ngspice's vlnggen script) through d_cosim; `bench/sequencer.inc` holds the clock, the reset and the bridges, and tick n starts at 20 + 20 n ns. The clock is a digital oscillator (d_osc), so its edges set no analog breakpoints. With the analog pulse clock it replaced, whose 0.1 ns edges each cut the time step to 10 ps, one transient of the level bench on the extracted readout took 2135 timepoints instead of 961. The include also holds rst, clamp and sample closed for the first 0.5 ns, before the sequencer's own reset at 1 ns, so that no node of the readout floats in the operating point. With the inputs, X and the outputs floating, the operating point of the level bench's deck took 1000 to 4000 iterations, by gmin stepping or, where that failed, by source stepping, and it takes 640 to 1100 with them held. These counts are from single runs outside CI on 2026-12-25, at vdc 0.15 V, on four mismatch samples of the extracted readout (tt, ss_hot twice, ff_cold).
 
 | Tick | Event |
 |---|---|
