@@ -50,7 +50,13 @@ CHANNEL_SIZES = build/design/readout_channel.sizes.json
 CELL_SIZES_readout_ota = $(SIZES)
 CELL_SIZES_readout_channel = $(SIZES),$(CHANNEL_SIZES)
 CELL_SIZES_readout = $(SIZES),$(CHANNEL_SIZES)
-DRAW = KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout $(KLAYOUT) -zz -r layout/readout.py -rd kit=$(KIT)
+
+# The kit's PCell library writes its preprocessed modules under fixed names
+# in the temporary folder, and sign-off builds its fault copies side by
+# side, so each copy draws with a temporary folder of its own
+KLAYOUT_TMP = $(CURDIR)/build/klayout-tmp
+DRAW = mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout \
+	$(KLAYOUT) -zz -r layout/readout.py -rd kit=$(KIT)
 
 build/gds/%.gds: $(wildcard layout/*.py) $(SIZES) $(CHANNEL_SIZES)
 	@mkdir -p build/gds
