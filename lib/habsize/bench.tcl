@@ -6,8 +6,9 @@ namespace eval habsize::bench {
 
     # Model sections, temperature and supply. The first three are the corners
     # that every row of signoff/readout.limits.toml judges; the others keep
-    # typical passives, so sign-off runs none of them. At 85 C and 1.32 V vcp and with it vcn sit highest,
-    # which takes the NMOS cascodes closest to triode.
+    # typical passives, so sign-off runs none of them. At 85 C and 1.32 V
+    # vcp and with it vcn sit highest, which takes the NMOS cascodes closest
+    # to triode.
     variable corners {
         tt          {mos mos_tt cap cap_typ res res_typ temp 27 vdd 1.2}
         ss_hot      {mos mos_ss cap cap_wcs res res_wcs temp 85 vdd 1.08}
