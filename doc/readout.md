@@ -135,7 +135,7 @@ The readout is drawn by `layout/readout.py`: two channels, the second mirrored, 
 
 The row `phase_margin_crossings` runs the loop bench at ss_hot_bcs and ff_hot_low_bcs, ss and ff transistors at 85 C and 1.08 V with bcs capacitors and resistors. The same run read a reset-phase margin of 53.1 deg at ss_hot_bcs and 53.7 deg at ff_hot_low_bcs, under the 55 deg row (Not met yet), and amplify-phase margins of 84.1 to 84.7 deg.
 
-The gain error by reading and corner, and the R and C figures beside these, are in `doc/extraction.md`. No operating point of this run needed ngspice's transient fallback. Before the sequencer include held the phases closed at t = 0, the CI run of commit 234cae5 needed it in the gain and settle benches at ss_hot and in ten level samples at ff_cold. The bias and reset checks passed in every run that gave a figure.
+The gain error by reading and corner, and the R and C figures beside these, are in `doc/extraction.md`. No operating point of this run needed ngspice's transient fallback. Before the sequencer include held the phases closed at t = 0, the CI run of commit 234cae5 needed it for one operating point each of the gain and settle benches at ss_hot and for ten operating points of the level bench. The bias and reset checks passed in every run that gave a figure.
 
 ## Figures on the schematic
 
