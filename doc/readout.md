@@ -202,7 +202,7 @@ A clamp that opens while the reset is still closed lets the reset switch's charg
 ## Not met yet
 
 - PSRR at 1 MHz is 14 dB against the 40 dB stretch row. Before the CDS transfer the output carries 0.12 of the supply signal at 1 MHz (18.5 dB at tt).
-- The reset margin of the extracted readout is 58.2 deg at ff_cold with C only and 56.9 deg with R and C, above the 55 deg row but under the 65 deg target of the budget. At ss, 85 C, 1.08 V and at ff, 85 C, 1.08 V, both with bcs capacitors and resistors, the extracted readout fails the 55 deg row (`phase_margin_crossings`, listed). Sign-off read 53.1 deg at ss_hot_bcs and 53.7 deg at ff_hot_low_bcs in the clean-clone CI run of commit 00cbbc2.
+- The reset margin of the extracted readout is 58.2 deg at ff_cold with C only and 56.9 deg with R and C, above the 55 deg row but under the 65 deg target of the budget. At ss, 85 C, 1.08 V and at ff, 85 C, 1.08 V, both with bcs capacitors and resistors, the extracted readout fails the 55 deg row (`phase_margin_crossings`, listed). The figures are under Figures after extraction.
 - The wiring capacitance on X, on the outputs and across Cf is over the gain budget's allowances (`doc/extraction.md`); the trim of Ch holds the gain row instead, with 0.2 % left at ff_cold.
 - The sample switch's charge adds about +0.17 % of gain at tt, over its 0.15 % budget line; the Ch fit hides it in the held figure, and `error_tracking_pct` shows it.
 - The OTA's 1/f corner is about 600 kHz against the 100 kHz stretch row, set by the 3.04/0.5 um mirror units; `doc/noise.md` gives the budget and the levers.
